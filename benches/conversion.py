@@ -22,16 +22,17 @@ def stimulus():
 
 def main():
     corner = harness.Corner.from_environment()
-    code, runs = trim.search(corner)
-    nominal = runs[harness.NOMINAL_CODE]
+    (code, offset), runs = trim.search(corner)
+    nominal = runs[(harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)]
     harness.print_figure("trim_code", code)
+    harness.print_figure("offset_code", offset)
     harness.print_figure("untrimmed_q_pos_fc", nominal.q_pos * 1e15)
     harness.print_figure("untrimmed_q_neg_fc", nominal.q_neg * 1e15)
 
     header = harness.header_text(corner)
     nodes = harness.RECORD_NODES + ["vref"]
     bench = stimulus()
-    record = harness.run(corner, "conversion", harness.channel_deck(corner, bench, code, nodes, header), bench.tstop)
+    record = harness.run(corner, "conversion", harness.channel_deck(corner, bench, code, nodes, header, offset=offset), bench.tstop)
     threshold = 0.5 * corner.vdd
     readings = harness.readings(record, threshold)
 
@@ -47,9 +48,9 @@ def main():
     first, second = measure.reading_pair(readings, 1.2e-6, 3.7e-6)
     harness.print_figure("error_pos_pct", measure.conversion_error_pct(CURRENT, first, second, cint))
 
-    offset = (measure.value_at(record["time"], record["va"], 4.05e-6)
-              - measure.value_at(record["time"], record["vref"], 4.05e-6))
-    harness.print_figure("reset_offset_mv", offset * 1e3)
+    reset_offset = (measure.value_at(record["time"], record["va"], 4.05e-6)
+                    - measure.value_at(record["time"], record["vref"], 4.05e-6))
+    harness.print_figure("reset_offset_mv", reset_offset * 1e3)
 
     first, second = measure.reading_pair(readings, 4.2e-6, 6.6e-6)
     harness.print_figure("error_neg_pct", measure.conversion_error_pct(-CURRENT, first, second, cint))

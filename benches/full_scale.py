@@ -31,14 +31,15 @@ def stimulus(current):
 
 def main():
     corner = harness.Corner.from_environment()
-    code, _ = trim.search(corner)
+    (code, offset), _ = trim.search(corner)
     harness.print_figure("trim_code", code)
+    harness.print_figure("offset_code", offset)
 
     current = full_scale_current(corner.fclk)
     bench, release = stimulus(current)
     nodes = harness.RECORD_NODES + harness.power_nodes()
     header = harness.header_text(corner)
-    record = harness.run(corner, "full_scale", harness.channel_deck(corner, bench, code, nodes, header),
+    record = harness.run(corner, "full_scale", harness.channel_deck(corner, bench, code, nodes, header, offset=offset),
                          bench.tstop)
     readings = harness.readings(record, 0.5 * corner.vdd)
 

@@ -16,6 +16,8 @@ import numpy as np
 from measure import COUNT_BITS, MeasureError
 
 NOMINAL_CODE = 29
+NOMINAL_OFFSET = 16
+OFFSET_BITS = 5
 
 # Bench levels, the same at every corner
 LEVELS = {
@@ -86,9 +88,17 @@ class Corner:
             raise SimulationError(f"signoff variable {missing} is not set") from None
 
 
+# Bench conditions that reach the command through its environment. signoff
+# also writes them into the header as .param lines, which ngspice cannot
+# parse when they hold a list, so the header drops them.
+BENCH_PARAMETERS = ("drift_temps", "drift_vdds")
+
+
 def header_text(corner, temp=None, vdd=None):
     """The corner's model header, with temperature and supply replaced if asked."""
     text = corner.header.read_text()
+    for name in BENCH_PARAMETERS:
+        text = re.sub(rf"^\.param[ \t]+{name}[ \t]*=.*\n?", "", text, flags=re.M)
     for pattern, value in ((r"^\.temp[ \t]+\S+[ \t]*$", temp), (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", vdd)):
         if not re.search(pattern, text, flags=re.M):
             raise SimulationError(f"model header has no line matching {pattern}")
@@ -96,6 +106,14 @@ def header_text(corner, temp=None, vdd=None):
             line = f".temp {value:g}" if pattern.startswith(r"^\.temp") else f".param vdd={value:g}"
             text = re.sub(pattern, line, text, flags=re.M)
     return text
+
+
+def is_mismatch_sample(corner):
+    """True where the corner's header switches device mismatch on."""
+    match = re.search(r"^\.param[ \t]+MC_MM_SWITCH[ \t]*=[ \t]*(\S+)", corner.header.read_text(), flags=re.M)
+    if not match:
+        raise SimulationError("model header does not set MC_MM_SWITCH")
+    return float(match.group(1)) != 0
 
 
 @dataclass
@@ -137,12 +155,12 @@ class Stimulus:
         return changes
 
 
-def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9):
+def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NOMINAL_OFFSET):
     """Whole channel with bench sources, detector and loads."""
     period = 1.0 / corner.fclk
     bits = " ".join(f"T{bit}" for bit in range(5, -1, -1))
     lines = [
-        f"* channel bench {corner.name} code {code}",
+        f"* channel bench {corner.name} code {code} offset {offset}",
         header,
         f".include {corner.netlist}",
         f".include {corner.root / 'circuits' / CHANNEL_CELLS}",
@@ -165,6 +183,11 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"Vtrim{bit} trim{bit}_source 0 {level}")
         lines.append(f"Rtrim{bit} trim{bit}_source t{bit} 1k")
+    lines += ["", "* Offset code, static"]
+    for bit in range(OFFSET_BITS):
+        level = "{vdd}" if (offset >> bit) & 1 else "0"
+        lines.append(f"Voffset{bit} offset{bit}_source 0 {level}")
+        lines.append(f"Roffset{bit} offset{bit}_source o{bit} 1k")
     clock = (f"pulse(0 {{vdd}} {period / 2:.6g} {EDGE:g} {EDGE:g} "
              f"{period / 2 - EDGE:.6g} {period:.6g})")
     if stimulus.clock_stop is not None:
@@ -194,12 +217,13 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9):
         "",
         "* Channel",
         "Xchannel in va vdd 0 ibias vref vthp vthn vql vsl vsh",
-        "+ t5 t4 t3 t2 t1 t0 clk rst_n reset_a latch latched",
+        "+ t5 t4 t3 t2 t1 t0 o4 o3 o2 o1 o0 clk rst_n reset_a latch latched",
         "+ " + " ".join(COUNT_NODES),
         "+ channel",
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",

@@ -5,6 +5,7 @@ Integrator loop gain of the core, broken at the feedback pin
 *------------------------------------------------------------------------------
 .param cdet=10p
 .param probe=0
+.param offset=16
 
 * Supply, bias and levels through their bench impedances
 Vdd vdd_source 0 {vdd}
@@ -26,12 +27,24 @@ Vsteer steer 0 0
 Vreset reset 0 0
 Vclk clk 0 0
 
+* Offset trim code, static pins through 1 kohm
+Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
+Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
+Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
+Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
+Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
+Roffset4 offset4_source o4 1k
+Roffset3 offset3_source o3 1k
+Roffset2 offset2_source o2 1k
+Roffset1 offset1_source o1 1k
+Roffset0 offset0_source o0 1k
+
 * Detector capacitance through 100 ohm
 Cdet det 0 {cdet}
 Rdet det in 100
 
 Xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-Xcore in va vfb vref vbn vbnc vbp vbpc top steer reset vdd 0 core
+Xcore in va vfb vref vbn vbnc vbp vbpc top steer reset o4 o3 o2 o1 o0 vdd 0 core
 Xhigh va vthp clk hi vdd 0 comparator
 Xlow vthn va clk lo vdd 0 comparator
 Cload_hi hi 0 2f

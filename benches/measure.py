@@ -12,6 +12,10 @@ QUANTUM = 200e-15
 COUNT_BITS = 24
 STRING_TAPS = 64
 TRIM_CODES = 64
+OFFSET_CODES = 32
+
+# Change of Q+ - Q- for one offset code: 2 x 270 fF x 0.22 mV
+OFFSET_STEP = 0.12e-15
 
 
 class MeasureError(Exception):
@@ -162,6 +166,24 @@ def trim_code(code, q_pos, q_neg, vsl, vsh, vql, target=QUANTUM):
     step = (vsh - vsl) / STRING_TAPS
     wanted = round((swing - (vsl - vql)) / step)
     return min(max(wanted, 0), TRIM_CODES - 1)
+
+
+def offset_code(offset, q_pos, q_neg, step=OFFSET_STEP):
+    """Offset code that nulls Q+ - Q-, clamped; a higher code raises Q+ - Q-."""
+    if not (q_pos > 0 and q_neg > 0):
+        raise MeasureError("charge per count must be positive for both polarities")
+    wanted = offset - round((q_pos - q_neg) / step)
+    return min(max(wanted, 0), OFFSET_CODES - 1)
+
+
+def offset_step(first, second, nominal=OFFSET_STEP, least_codes=3):
+    """Change of Q+ - Q- per offset code, from two runs where they are far
+    enough apart in code, else the nominal step; held within a factor of 2."""
+    if first is None or abs(second.offset - first.offset) < least_codes:
+        return nominal
+    slope = (((second.q_pos - second.q_neg) - (first.q_pos - first.q_neg))
+             / (second.offset - first.offset))
+    return min(max(slope, 0.5 * nominal), 2.0 * nominal)
 
 
 def error_pct(charge_per_count, target=QUANTUM):

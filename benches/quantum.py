@@ -2,33 +2,91 @@
 # quantum.py
 # Charge per count, trimmed and untrimmed, both polarities
 #------------------------------------------------------------------------------
-"""Trims at 27 C and 1.8 V, then measures Q+ and Q- at the row's conditions."""
+"""Trims at 27 C and 1.8 V, then measures Q+ and Q- at the row's conditions,
+at full scale, and at every pairing of the drift temperatures and supplies."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import harness
 import measure
 import trim
 
+FULL_SCALE_CURRENT = 4.8e-6
+FULL_SCALE_WINDOW = 0.5e-6
+
+
+def drift_conditions(environment):
+    """Pairings of SIGNOFF_DRIFT_TEMPS and SIGNOFF_DRIFT_VDDS, or none if both are unset."""
+    temps = environment.get("SIGNOFF_DRIFT_TEMPS")
+    vdds = environment.get("SIGNOFF_DRIFT_VDDS")
+    if temps is None and vdds is None:
+        return []
+    if temps is None or vdds is None:
+        raise measure.MeasureError("drift needs both SIGNOFF_DRIFT_TEMPS and SIGNOFF_DRIFT_VDDS")
+    try:
+        temps = [float(word) for word in temps.split()]
+        vdds = [float(word) for word in vdds.split()]
+    except ValueError:
+        raise measure.MeasureError("drift temperatures or supplies are not numbers") from None
+    if not temps or not vdds:
+        raise measure.MeasureError("drift temperature or supply list is empty")
+    return [(temp, vdd) for temp in temps for vdd in vdds]
+
+
+def worse_polarity_pct(run):
+    return measure.worse([measure.error_pct(run.q_pos), measure.error_pct(run.q_neg)])
+
 
 def main():
     corner = harness.Corner.from_environment()
-    code, runs = trim.search(corner)
-    nominal = runs[harness.NOMINAL_CODE]
+    drift = drift_conditions(os.environ)
+    (code, offset), runs = trim.search(corner)
+    nominal = runs[(harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)]
     harness.print_figure("trim_code", code)
+    harness.print_figure("offset_code", offset)
     harness.print_figure("untrimmed_error_pct",
                          measure.error_pct(0.5 * (nominal.q_pos + nominal.q_neg)))
+    harness.print_figure("untrimmed_asymmetry_pct",
+                         measure.error_pct(nominal.q_pos) - measure.error_pct(nominal.q_neg))
 
-    # The trim runs already hold the final code at the trim condition.
+    # The trim runs already hold the final codes at the trim condition.
     at_trim = (corner.temp, corner.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
-    if at_trim and code in runs:
-        run = runs[code]
+    header = harness.header_text(corner)
+    if at_trim and (code, offset) in runs:
+        run = runs[(code, offset)]
     else:
-        run = trim.measure_quanta(corner, "quantum", code, harness.header_text(corner))
+        run = trim.measure_quanta(corner, "quantum", code, offset, header)
     error_pos = measure.error_pct(run.q_pos)
     error_neg = measure.error_pct(run.q_neg)
     harness.print_figure("q_pos_fc", run.q_pos * 1e15, 6)
     harness.print_figure("q_neg_fc", run.q_neg * 1e15, 6)
     harness.print_figure("asymmetry_pct", error_pos - error_neg)
     harness.print_figure("error_pct", measure.worse([error_pos, error_neg]))
+
+    # Drift pairings and the full-scale run go side by side, one ngspice
+    # thread each. Mismatch samples skip the full-scale run to save time.
+    with ThreadPoolExecutor(max_workers=len(drift) + 1) as pool:
+        drift_futures = [pool.submit(trim.measure_quanta, corner, f"drift_{temp:g}C_{vdd:g}V", code, offset,
+                                     harness.header_text(corner, temp=temp, vdd=vdd))
+                         for temp, vdd in drift]
+        full_scale = None
+        if not harness.is_mismatch_sample(corner):
+            full_scale = pool.submit(trim.measure_quanta, corner, "full_scale", code, offset, header,
+                                     FULL_SCALE_CURRENT, FULL_SCALE_WINDOW).result()
+        drift_runs = [future.result() for future in drift_futures]
+
+    if full_scale is not None:
+        harness.print_figure("q_full_scale_pos_fc", full_scale.q_pos * 1e15, 6)
+        harness.print_figure("q_full_scale_neg_fc", full_scale.q_neg * 1e15, 6)
+        harness.print_figure("full_scale_error_pct", worse_polarity_pct(full_scale))
+
+    if drift:
+        errors = []
+        for (temp, vdd), drift_run in zip(drift, drift_runs):
+            errors.append(worse_polarity_pct(drift_run))
+            harness.print_figure(f"drift_{temp:g}C_{vdd:g}V_error_pct".replace(".", "p"), errors[-1])
+        harness.print_figure("drift_error_pct", measure.worse(errors))
 
 
 if __name__ == "__main__":

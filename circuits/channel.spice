@@ -6,12 +6,12 @@
 * The bench includes the leaf blocks and kit cells ahead of this file, and
 * defines the d_cosim model channel_logic with the built library's path.
 .subckt channel IN VA VDD VSS IBIAS VREF VTHP VTHN VQL VSL VSH
-+ T5 T4 T3 T2 T1 T0 CLK RST_N RESET_A LATCH LATCHED
++ T5 T4 T3 T2 T1 T0 O4 O3 O2 O1 O0 CLK RST_N RESET_A LATCH LATCHED
 + COUNT23 COUNT22 COUNT21 COUNT20 COUNT19 COUNT18 COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
 
 * Bias and core
 Xbias IBIAS vbn vbnc vbp vbpc VDD VSS bias
-Xcore IN VA VA VREF vbn vbnc vbp vbpc top steer reset VDD VSS core
+Xcore IN VA VA VREF vbn vbnc vbp vbpc top steer reset O4 O3 O2 O1 O0 VDD VSS core
 
 * Injection path
 Xtrim VSL VSH T0 T1 T2 T3 T4 T5 vtap VDD VSS trim_string

@@ -5,11 +5,15 @@
 .include ota.spice
 .include steering.spice
 .include reset_switch.spice
+.include offset_dac.spice
 
-.subckt core IN VA VFB VREF VBN VBNC VBP VBPC TOP STEER RESET VDD VSS
+.subckt core IN VA VFB VREF VBN VBNC VBP VBPC TOP STEER RESET O4 O3 O2 O1 O0 VDD VSS
 
 * Amplifier, plus input at VREF
-Xota VREF IN VA VBN VBNC VBP VBPC VDD VSS ota
+Xota VREF IN VA foldl foldr VBN VBNC VBP VBPC VDD VSS ota
+
+* Offset trim on the folding nodes
+Xoffset foldl foldr O4 O3 O2 O1 O0 VBN VDD VSS offset_dac
 
 * Integration capacitor, 16 units of 125 fF
 * Top plates on IN keep the bottom-plate parasitic off the summing node.

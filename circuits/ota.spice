@@ -2,7 +2,7 @@
 * ota.spice
 * Folded-cascode integrator amplifier
 *------------------------------------------------------------------------------
-.subckt ota INP INM OUT VBN VBNC VBP VBPC VDD VSS
+.subckt ota INP INM OUT FOLDL FOLDR VBN VBNC VBP VBPC VDD VSS
 * input pair: 4.2 mS at 180 uA, 490 um2 for offset
 XMINP DRAINP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=700 l=0.7 nf=70 as=203 ad=203 ps=741 pd=741
 XMINM DRAINM INM TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=700 l=0.7 nf=70 as=203 ad=203 ps=741 pd=741

@@ -46,6 +46,19 @@ def test_header_untouched_without_override():
     assert ".temp 85" in text and "vdd=1.98" in text
 
 
+def test_header_drops_drift_lists_only():
+    text = harness.header_text(corner_with("header_drift.spice"), temp=85, vdd=1.62)
+    assert "drift_temps" not in text.split("\n", 1)[1] and ".param drift_vdds" not in text
+    assert ".param cdet=10p" in text and ".temp 85\n" in text and ".param vdd=1.62\n" in text
+
+
+def test_mismatch_sample_from_header():
+    assert harness.is_mismatch_sample(corner_with("header_sample.spice"))
+    assert not harness.is_mismatch_sample(corner_with("header_nominal.spice"))
+    with pytest.raises(harness.SimulationError):
+        harness.is_mismatch_sample(corner_with("header_tt.spice"))
+
+
 def test_header_without_temperature_fails():
     with pytest.raises(harness.SimulationError):
         harness.header_text(corner_with("header_no_temp.spice"), temp=27)

@@ -201,6 +201,27 @@ def test_trim_code_rejects_negative_quantum():
         measure.trim_code(29, -200e-15, 200e-15, **LEVELS)
 
 
+def test_offset_code_at_null_stays():
+    assert measure.offset_code(16, 200e-15, 200e-15) == 16
+
+
+def test_offset_code_steps_against_asymmetry():
+    # Q+ 0.6 fC above Q- is five steps of 0.12 fC, so the code falls by five.
+    assert measure.offset_code(16, 200.3e-15, 199.7e-15) == 11
+    # The other sign raises it.
+    assert measure.offset_code(16, 199.7e-15, 200.3e-15) == 21
+
+
+def test_offset_code_clamps():
+    assert measure.offset_code(16, 205e-15, 195e-15) == 0
+    assert measure.offset_code(16, 195e-15, 205e-15) == 31
+
+
+def test_offset_code_rejects_negative_quantum():
+    with pytest.raises(MeasureError):
+        measure.offset_code(16, 200e-15, -200e-15)
+
+
 def test_error_pct():
     assert measure.error_pct(201e-15) == pytest.approx(0.5)
     assert measure.error_pct(196e-15) == pytest.approx(-2.0)
@@ -230,3 +251,27 @@ def test_average_power_rejects_nan():
     current[3] = float("nan")
     with pytest.raises(MeasureError):
         measure.average_power(time, [(np.full(11, 1.8), current)], 0, 1e-6)
+
+
+# Offset step from two runs
+class Run:
+    def __init__(self, offset, q_pos, q_neg):
+        self.offset, self.q_pos, self.q_neg = offset, q_pos, q_neg
+
+
+def test_offset_step_from_two_runs_in_both_orders():
+    # Q+ - Q- moves by 0.9 fC over 6 codes: 0.15 fC a code.
+    low, high = Run(16, 199.6e-15, 200.3e-15), Run(22, 200.1e-15, 199.9e-15)
+    assert measure.offset_step(low, high) == pytest.approx(0.15e-15)
+    assert measure.offset_step(high, low) == pytest.approx(0.15e-15)
+
+
+def test_offset_step_nominal_when_codes_are_close_or_first_run():
+    assert measure.offset_step(None, Run(16, 200e-15, 200e-15)) == measure.OFFSET_STEP
+    assert measure.offset_step(Run(16, 199e-15, 201e-15), Run(18, 201e-15, 199e-15)) == measure.OFFSET_STEP
+
+
+def test_offset_step_held_within_a_factor_of_two():
+    # A slope of the wrong sign or ten times too large is not believed.
+    assert measure.offset_step(Run(16, 201e-15, 199e-15), Run(22, 199e-15, 201e-15)) == pytest.approx(0.5 * measure.OFFSET_STEP)
+    assert measure.offset_step(Run(16, 199e-15, 201e-15), Run(22, 202e-15, 198e-15)) == pytest.approx(2 * measure.OFFSET_STEP)
