@@ -50,43 +50,53 @@ def main():
     harness.print_figure("untrimmed_asymmetry_pct",
                          measure.error_pct(nominal.q_pos) - measure.error_pct(nominal.q_neg))
 
+    if drift:
+        drift_figures(corner, code, offset, drift)
+    else:
+        condition_figures(corner, code, offset, runs)
+
+
+def condition_figures(corner, code, offset, runs):
+    """Q+ and Q- at the row's temperature and supply, and at full scale."""
     # The trim runs already hold the final codes at the trim condition.
     at_trim = (corner.temp, corner.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
     header = harness.header_text(corner)
-    if at_trim and (code, offset) in runs:
-        run = runs[(code, offset)]
-    else:
-        run = trim.measure_quanta(corner, "quantum", code, offset, header)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = None
+        if not (at_trim and (code, offset) in runs):
+            measured = pool.submit(trim.measure_quanta, corner, "quantum", code, offset, header)
+        # Mismatch samples skip the full-scale run to save time.
+        full_scale = None
+        if not harness.is_mismatch_sample(corner):
+            full_scale = pool.submit(trim.measure_quanta, corner, "full_scale", code, offset, header,
+                                     FULL_SCALE_CURRENT, FULL_SCALE_WINDOW)
+        run = measured.result() if measured else runs[(code, offset)]
+        full_scale = full_scale.result() if full_scale else None
+
     error_pos = measure.error_pct(run.q_pos)
     error_neg = measure.error_pct(run.q_neg)
     harness.print_figure("q_pos_fc", run.q_pos * 1e15, 6)
     harness.print_figure("q_neg_fc", run.q_neg * 1e15, 6)
     harness.print_figure("asymmetry_pct", error_pos - error_neg)
     harness.print_figure("error_pct", measure.worse([error_pos, error_neg]))
-
-    # Drift pairings and the full-scale run go side by side, one ngspice
-    # thread each. Mismatch samples skip the full-scale run to save time.
-    with ThreadPoolExecutor(max_workers=len(drift) + 1) as pool:
-        drift_futures = [pool.submit(trim.measure_quanta, corner, f"drift_{temp:g}C_{vdd:g}V", code, offset,
-                                     harness.header_text(corner, temp=temp, vdd=vdd))
-                         for temp, vdd in drift]
-        full_scale = None
-        if not harness.is_mismatch_sample(corner):
-            full_scale = pool.submit(trim.measure_quanta, corner, "full_scale", code, offset, header,
-                                     FULL_SCALE_CURRENT, FULL_SCALE_WINDOW).result()
-        drift_runs = [future.result() for future in drift_futures]
-
     if full_scale is not None:
         harness.print_figure("q_full_scale_pos_fc", full_scale.q_pos * 1e15, 6)
         harness.print_figure("q_full_scale_neg_fc", full_scale.q_neg * 1e15, 6)
         harness.print_figure("full_scale_error_pct", worse_polarity_pct(full_scale))
 
-    if drift:
-        errors = []
-        for (temp, vdd), drift_run in zip(drift, drift_runs):
-            errors.append(worse_polarity_pct(drift_run))
-            harness.print_figure(f"drift_{temp:g}C_{vdd:g}V_error_pct".replace(".", "p"), errors[-1])
-        harness.print_figure("drift_error_pct", measure.worse(errors))
+
+def drift_figures(corner, code, offset, drift):
+    """Worse polarity at every pairing of drift temperature and supply, run side by side."""
+    with ThreadPoolExecutor(max_workers=len(drift)) as pool:
+        futures = [pool.submit(trim.measure_quanta, corner, f"drift_{temp:g}C_{vdd:g}V", code, offset,
+                               harness.header_text(corner, temp=temp, vdd=vdd))
+                   for temp, vdd in drift]
+        drift_runs = [future.result() for future in futures]
+    errors = []
+    for (temp, vdd), drift_run in zip(drift, drift_runs):
+        errors.append(worse_polarity_pct(drift_run))
+        harness.print_figure(f"drift_{temp:g}C_{vdd:g}V_error_pct".replace(".", "p"), errors[-1])
+    harness.print_figure("drift_error_pct", measure.worse(errors))
 
 
 if __name__ == "__main__":
