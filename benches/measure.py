@@ -14,8 +14,8 @@ STRING_TAPS = 64
 TRIM_CODES = 64
 OFFSET_CODES = 32
 
-# Change of Q+ - Q- for one offset code: 2 x 270 fF x 0.22 mV
-OFFSET_STEP = 0.12e-15
+# Change of Q+ - Q- for one offset code: 2 x 324 fF x 0.23 mV
+OFFSET_STEP = 0.15e-15
 
 
 class MeasureError(Exception):

@@ -8,8 +8,8 @@
 
 .subckt offset_dac FOLDL FOLDR O4 O3 O2 O1 O0 VBN VDD VSS
 
-* binary sinks, 2^k unit devices per bit, 0.48 uA a unit
-* Repeat one 1/6 unit rather than scale widths: below 4 um the current per
+* binary sinks, 2^k unit devices per bit, 0.48 uA a unit (W 1 um, L 6 um)
+* Repeat one unit rather than scale widths: below 4 um the current per
 * um falls with width, which gave a 1 LSB jump at the MSB.
 XMS4_0 D4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMS4_1 D4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -113,13 +113,12 @@ gives the outcome of each.
      - Offset and steering injection move Q+ and Q- apart, and the trim
        centres only their mean, so mismatch can leave the worse polarity
        beyond 0.5%.
-     - Still open
-     - Shown by the ``quantum`` bench at tt: one of ten mismatch samples
-       reaches -0.54% with Q+ and Q- 0.95% apart. A steering reference pin
-       of its own, adjusted on the tester to null Q+ minus Q-, is not built
-       yet.
-     - ``quantum_mismatch`` and ``asymmetry_pct``; listed in
-       ``signoff/pending``.
+     - Fixed
+     - A 5-bit offset trim of the amplifier (``circuits/offset_dac.spice``),
+       set by the trim search together with the gain code, nulls Q+ - Q-
+       on every die (section 4, R10).
+     - ``quantum_mismatch``, with ``offset_code`` and ``asymmetry_pct``
+       printed for every sample.
    * - S2
      - No bench runs the full-scale rows on the extracted core, so layout
        resistance at the steering switches could pass unseen.
@@ -162,3 +161,64 @@ gives the outcome of each.
        transistor power, labelled an estimate, until the routed flow gives a
        figure. ``transistor_power_mw`` is printed beside it.
      - ``power`` row, ``benches/full_scale.py``.
+
+4. Review of the offset trim
+===========================
+
+The first landing missed ``quantum_mismatch``, so the plan gained an offset
+trim of the amplifier and a measured CI budget. One reader who had no part
+in that change read it against the specification and the plan and raised
+the four findings below. Each is covered by the run named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The CI time did not add up: 32 trimming runs of 2 x 2.8 us, and a
+       drift row that trimmed again for every pairing.
+     - Major
+     - KLU solver in every channel run. Trim windows cut from 1.0 to 0.5 us
+       after the comparison recorded in ``doc/failures.rst`` (5.4). The
+       drift row trims once a corner and measures its four pairings side by
+       side.
+     - ``.ci/run`` prints wall and CPU time; the README gives the split;
+       ``make trim-window`` (``studies/trim_window.toml``) repeats the
+       comparison.
+   * - R10
+     - The offset range fell short and was centred on zero.
+     - Major
+     - A fixed pre-injection of 8 units out of FOLDR centres code 16 on the
+       mean asymmetry. Codes 0 to 31 move the summing node over about
+       -4.4 to +2.5 mV in 0.22 mV steps at tt.
+     - ``offset_dac`` bench (step, ends and centre at every corner); the
+       ``quantum`` bench prints ``offset_code`` for every sample.
+   * - R11
+     - The full-scale offset of the summing node is a gain error, not
+       asymmetry, and the offset trim cannot null it.
+     - Minor
+     - The ``quantum`` bench prints the charge per count at 4.8 uA
+       (``q_full_scale_pos_fc``, ``q_full_scale_neg_fc``,
+       ``full_scale_error_pct``) beside the one at the 2.4 uA trim current.
+     - ``quantum`` bench at every corner; ``model_linearity`` when the
+       model is built.
+   * - R12
+     - The offset trim at an end code could cost phase margin.
+     - Risk
+     - The trim switches add under 2 fF to each folding node, and both
+       branches lose the same current at every code.
+     - Row ``phase_margin_offset_ends`` of the project's own
+       (``loop_gain`` at codes 0 and 31, 1 to 50 pF, every corner).
+
+The offset trim departs from the plan in three details, none of which eases
+a limit. The step is 0.22 mV rather than 0.24 mV, because the unit sink
+carries 0.48 uA. The bits are built of 31 repeated unit devices (W = 1 um, L = 6 um) rather than five
+binary widths, because below 4 um the current per um of width falls with
+width and the binary widths gave a jump of one step at the most significant
+bit. The range is given as the move of the summing node against VREF, which
+is the sign opposite to the plan's input-referred correction.

@@ -206,10 +206,10 @@ def test_offset_code_at_null_stays():
 
 
 def test_offset_code_steps_against_asymmetry():
-    # Q+ 0.6 fC above Q- is five steps of 0.12 fC, so the code falls by five.
-    assert measure.offset_code(16, 200.3e-15, 199.7e-15) == 11
+    # Q+ 0.75 fC above Q- is five steps of 0.15 fC, so the code falls by five.
+    assert measure.offset_code(16, 200.375e-15, 199.625e-15) == 11
     # The other sign raises it.
-    assert measure.offset_code(16, 199.7e-15, 200.3e-15) == 21
+    assert measure.offset_code(16, 199.625e-15, 200.375e-15) == 21
 
 
 def test_offset_code_clamps():
