@@ -24,6 +24,22 @@ $(LOGIC_LIB): $(LOGIC_SRC)
 	test -f $(LOGIC_DIR)/.so || (cat $(LOGIC_DIR)/vlnggen.log; exit 1)
 	mv $(LOGIC_DIR)/.so $@
 
+# Layout of the core, and its picture in doc/
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/core.gds
+
+# Magic ends with status 0 after a script error, so the GDS is checked.
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+		< /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || (cat build/layout/magic.log; exit 1)
+
+layout-png: build/layout/core.gds
+	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -r layout/png.py
+
 # Main job: the channel converting at the typical corner
 conversion: logic
 	signoff sim $(CONFIG) conversion --corner tt
@@ -33,6 +49,23 @@ signoff: logic
 
 test: logic
 	$(PYTHON) -m pytest -q tests
+
+# Block benches once at each corner crossing, outside CI; figures in
+# build/crossings.log, runs in build/crossings
+CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
+BLOCK_BENCHES := ota offset_dac steering reset_switch comparator pulse_driver trim_string
+
+# Trim window against a window four times longer, outside CI
+.PHONY: trim-window
+trim-window: logic
+	signoff sim studies/trim_window.toml trim_window --corner tt --out build/trim_window
+
+.PHONY: crossings
+crossings:
+	mkdir -p build
+	signoff sim crossings/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
+		--out build/crossings -j $$(nproc) > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

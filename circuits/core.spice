@@ -42,13 +42,4 @@ Xcinj2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 Xsteer BOT IN VREF STEER VDD VSS steering
 Xreset IN VFB VREF RESET VDD VSS reset_switch
 
-* Estimated wire loads and bottom-plate parasitics
-* The MIM model has no bottom-plate capacitance, so metal 3 over field at
-* about 0.035 fF/um2 is added on each bottom-plate net, with its wiring.
-Cwire_in   IN  VSS 15f
-Cwire_va   VA  VSS 10f
-Cplate_fb  VFB VSS 45f
-Cplate_bot BOT VSS 10f
-Cwire_top  TOP VSS 10f
-
 .ends core

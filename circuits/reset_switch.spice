@@ -7,11 +7,11 @@
 
 * summing-side gate, 6.7 kohm through both gates at ss_cold
 * NMOS kept at 1 um for the n+ leakage budget on SUM
-XPsum SUM reset_b middle VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XPsum SUM reset_b middle VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 as=0.87 ad=1.74 ps=6.58 pd=13.16
 XNsum SUM reset_buffered middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * output-side gate, same size
-XPout FB reset_b middle VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XPout FB reset_b middle VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 as=0.87 ad=1.74 ps=6.58 pd=13.16
 XNout FB reset_buffered middle VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * middle node to VREF while open, so the summing-side gate sees no voltage

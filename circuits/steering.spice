@@ -10,15 +10,15 @@
 * per count is the difference of the steps that each opening gate leaves on
 * BOT, and equal gates cancel it at every corner.
 * NMOS held at 1 um for the n+ leakage budget on SUM.
-XPsum BOT sum_pgate SUM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XPsum BOT sum_pgate SUM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74
 XNsum BOT sum_ngate SUM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPref BOT ref_pgate VREF VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XPref BOT ref_pgate VREF VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 as=2.32 ad=3.48 ps=17.16 pd=25.74
 XNref BOT ref_ngate VREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * half-size dummies on BOT, driven in antiphase
-XPsum_dummy BOT sum_ngate BOT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPsum_dummy BOT sum_ngate BOT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 XNsum_dummy BOT sum_pgate BOT VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XPref_dummy BOT ref_ngate BOT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XPref_dummy BOT ref_ngate BOT VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 XNref_dummy BOT ref_pgate BOT VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * input inverter
