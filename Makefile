@@ -11,7 +11,7 @@ PYTHON      ?= python3
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic
+all: logic layout
 
 logic: $(LOGIC_LIB)
 

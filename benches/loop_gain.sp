@@ -3,6 +3,10 @@ Integrator loop gain of the core, broken at the feedback pin
 * loop_gain.sp
 * Integrator loop phase margin against detector capacitance
 *------------------------------------------------------------------------------
+* The drawn core's configuration lists the core alone, so the blocks around
+* it come from their schematics here; the channel's drops these copies.
+.include ../circuits/bias.spice
+.include ../circuits/comparator.spice
 .param cdet=10p
 .param probe=0
 .param offset=16

@@ -1,89 +1,0 @@
-Integrator loop gain of the drawn core, broken at the feedback pin
-*------------------------------------------------------------------------------
-* core_loop_gain.sp
-* Loop phase margin of the extracted core
-*------------------------------------------------------------------------------
-* The core is the only cell here; bias and comparators stay schematics.
-.include ../circuits/bias.spice
-.include ../circuits/comparator.spice
-
-.param cdet=10p
-.param probe=0
-.param offset=16
-
-* Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvthp vthp_source 0 0.99
-Rvthp vthp_source vthp 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
-Vtop top_source 0 1.1
-Rtop top_source top 1k
-
-* Switches idle: steering on VREF, reset open, comparators precharged
-Vsteer steer 0 0
-Vreset reset 0 0
-Vclk clk 0 0
-
-* Offset trim code, static pins through 1 kohm
-Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
-Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
-Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
-Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
-Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
-Roffset4 offset4_source o4 1k
-Roffset3 offset3_source o3 1k
-Roffset2 offset2_source o2 1k
-Roffset1 offset1_source o1 1k
-Roffset0 offset0_source o0 1k
-
-* Detector capacitance through 100 ohm
-Cdet det 0 {cdet}
-Rdet det in 100
-
-Xbias ibias vbn vbnc vbp vbpc vdd 0 bias
-Xcore in va vfb vref vbn vbnc vbp vbpc top steer reset o4 o3 o2 o1 o0 vdd 0 core
-Xhigh va vthp clk hi vdd 0 comparator
-Xlow vthn va clk lo vdd 0 comparator
-Cload_hi hi 0 2f
-Cload_lo lo 0 2f
-
-* Loop break between the amplifier output VA and the Cint plate VFB.
-* The voltage and current probes run one at a time; the 1 Gohm path only
-* sets the operating point, its pole lies near 80 Hz.
-Vprobe vfb va dc 0 ac {1-probe}
-Iprobe 0 va dc 0 ac {probe}
-Rdc in vfb 1G
-
-.control
-set num_threads=1
-ac dec 40 1k 10G
-let vx1 = v(va)
-let vy1 = v(vfb)
-let iy1 = -i(vprobe)
-alterparam probe=1
-reset
-ac dec 40 1k 10G
-let vx2 = v(va)
-let iy2 = -i(vprobe)
-* Driver gain G, driver output impedance and load impedance from the two runs
-let gain = (vx2*ac1.iy1 - ac1.vx1*(iy2-1)) / (ac1.vy1*(iy2-1) - vx2*ac1.iy1)
-let zout = (-gain*ac1.vy1 - ac1.vx1) / ac1.iy1
-let zload = ac1.vy1 / ac1.iy1
-let loop = gain*zload/(zout+zload)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac crossover when loop_db=0 fall=last
-meas ac phase_at_crossover find loop_phase at=crossover
-let pm_deg = 180 + phase_at_crossover
-let crossover_mhz = crossover/1e6
-print pm_deg
-print crossover_mhz
-.endc
-.end
