@@ -493,20 +493,27 @@ v3 $xvdd $TRK(VDD)
 set dacright [expr {$dacx1 + 0.5}]
 foreach k {4 3 2 1 0} { hw m3 $TRK(O$k) [lindex $TRX(O$k) 1] $dacright 0.34 }
 
-# ---- MIM array: 7 x 6 units, the outer ring dummies ----
+# ---- MIM array: 8 x 6 units, the outer ring dummies ----
 # Unit: bottom plate m3 x -4.81..4.81, y -4.08..4.08; top plate pad m4
 # x -4.415..2.955, y -3.685..3.685; bottom contact strip m4 x 4.31..4.79.
 set cpx 11.62; set cpy 10.16
 set cax 0.0; set cay -58.5
 set ychan -26.6
-proc cu {c r} { list [expr {$::cax + ($c-3)*$::cpx}] [expr {$::cay + (2.5-$r)*$::cpy}] }
-# active 5 x 4: centre column OUT, TOP, TOP, OUT; the rest integration
+proc cu {c r} { list [expr {$::cax + ($c-3.5)*$::cpx}] [expr {$::cay + (2.5-$r)*$::cpy}] }
+# active 6 x 4: centre columns 3 and 4 hold OUT in rows 1 and 4, TOP on
+# one diagonal and dummies on the other; the rest integration
+# An even active width leaves no centre column, so two injection units
+# share the array's centre only on a diagonal.
 proc role {c r} {
-    if {$c == 0 || $c == 6 || $r == 0 || $r == 5} {return dummy}
-    if {$c == 3} {return [expr {($r == 1 || $r == 4) ? "comp" : "inj"}]}
+    if {$c == 0 || $c == 7 || $r == 0 || $r == 5} {return dummy}
+    if {$c == 3 || $c == 4} {
+        if {$r == 1 || $r == 4} {return comp}
+        if {($c == 3 && $r == 2) || ($c == 4 && $r == 3)} {return inj}
+        return dummy
+    }
     return int
 }
-for {set c 0} {$c < 7} {incr c} {
+for {set c 0} {$c < 8} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
         lassign [cu $c $r] x y
         mim cap_${c}_$r $x $y
@@ -520,13 +527,13 @@ for {set c 0} {$c < 7} {incr c} {
 # in m4 down each column
 proc bnet {c r} { switch [role $c $r] { dummy - comp {return VSS} int {return VFB} inj {return BOT} } }
 proc tnet {c r} { switch [role $c $r] { dummy {return VSS} int {return IN} inj {return TOP} comp {return OUT} } }
-for {set c 0} {$c < 7} {incr c} {
+for {set c 0} {$c < 8} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
         lassign [cu $c $r] x y
-        if {$c < 6 && [bnet $c $r] eq [bnet [expr {$c+1}] $r] && ([role $c $r] ne "dummy" || $r == 0 || $r == 5)} {
+        if {$c < 7 && [bnet $c $r] eq [bnet [expr {$c+1}] $r]} {
             r m3 [expr {$x+4.7}] [expr {$y-2.0}] [expr {$x+$::cpx-4.7}] [expr {$y+2.0}]
         }
-        if {$r < 5 && [bnet $c $r] eq [bnet $c [expr {$r+1}]] && ([role $c $r] ne "dummy" || $c == 0 || $c == 6)} {
+        if {$r < 5 && [bnet $c $r] eq [bnet $c [expr {$r+1}]]} {
             r m3 [expr {$x-3.0}] [expr {$y-$::cpy+4.0}] [expr {$x+3.0}] [expr {$y-4.0}]
         }
         if {$r < 5 && [tnet $c $r] eq [tnet $c [expr {$r+1}]] && [role $c $r] ne "dummy"} {
@@ -534,32 +541,44 @@ for {set c 0} {$c < 7} {incr c} {
         }
     }
 }
-# output capacitor bottom plates to the ring (VSS)
-foreach {r rr} {1 0 4 5} {
-    lassign [cu 3 $r] x y
-    r m3 [expr {$x-3.0}] [expr {min($y, [lindex [cu 3 $rr] 1])+4.0}] [expr {$x+3.0}] [expr {max($y, [lindex [cu 3 $rr] 1])-4.0}]
-}
-# VFB halves joined in metal 2 under the centre column
+# VFB halves joined in metal 2 under the centre columns
 set yu [expr {[lindex [cu 2 3] 1] - $cpy/2.0}]
-foreach c {2 4} { set x [lindex [cu $c 3] 0]; v2 [expr {$x-0.4}] $yu; v2 [expr {$x+0.4}] $yu }
-hw m2 $yu [lindex [cu 2 3] 0] [lindex [cu 4 3] 0] 0.6
+foreach c {2 5} { set x [lindex [cu $c 3] 0]; v2 [expr {$x-0.4}] $yu; v2 [expr {$x+0.4}] $yu }
+hw m2 $yu [lindex [cu 2 3] 0] [lindex [cu 5 3] 0] 0.6
 # IN: one metal 5 bar over row 4
 set yr [lindex [cu 1 4] 1]
-foreach c {1 2 4 5} { v4 [expr {[lindex [cu $c 4] 0]-0.73}] $yr }
-hw m5 $yr [expr {[lindex [cu 1 4] 0]-0.73}] [expr {[lindex [cu 5 4] 0]-0.73}] 2.0
-# OUT: channel between columns 3 and 4, rows 1 to 4 and up through the ring
+foreach c {1 2 5 6} { v4 [expr {[lindex [cu $c 4] 0]-0.73}] $yr }
+hw m5 $yr [expr {[lindex [cu 1 4] 0]-0.73}] [expr {[lindex [cu 6 4] 0]-0.73}] 2.0
+# OUT: channel between columns 3 and 4, down through the ring to row 4;
+# column 4 units straight from the channel, column 3 units through the
+# row gaps next to the ring
 set xout [expr {[lindex [cu 3 0] 0] + $cpx/2.0 + 0.27}]
 foreach {r d} {1 1 4 -1} {
     lassign [cu 3 $r] x y
     set yg [expr {$y + $d*$cpy/2.0}]
     r m4 [expr {$x+1.6}] [expr {$y+$d*3.0}] [expr {$x+2.6}] [expr {$yg-$d*0.4}]
     r m4 [expr {$x+1.6}] [expr {$yg-0.4}] [expr {$xout+0.4}] [expr {$yg+0.4}]
+    lassign [cu 4 $r] x y
+    r m4 $xout [expr {$y-0.5}] [expr {$x-4.3}] [expr {$y+0.5}]
 }
 vw m4 $xout [expr {[lindex [cu 3 4] 1]-$cpy/2.0}] $ychan 0.8
-# TOP: channel between columns 2 and 3, rows 2 and 3 and up
+# TOP: channel between columns 2 and 3 from unit (3,2), and a metal 5
+# bridge over the OUT channel to unit (4,3)
 set xtop [expr {[lindex [cu 2 0] 0] + $cpx/2.0 + 0.27}]
 lassign [cu 3 2] x y; r m4 [expr {$xtop-0.4}] [expr {$y-0.5}] [expr {$x-4.3}] [expr {$y+0.5}]
 vw m4 $xtop $y $ychan 0.8
+r m4 [expr {$x+1.6}] $cay [expr {$x+2.6}] [expr {$y-3.0}]
+v4 [expr {$x+2.1}] $cay
+lassign [cu 4 3] x y
+r m4 [expr {$x-2.6}] $cay [expr {$x-1.6}] [expr {$y+3.0}]
+v4 [expr {$x-2.1}] $cay
+hw m5 $cay [expr {[lindex [cu 3 2] 0]+2.1}] [expr {$x-2.1}] 1.6
+# BOT: metal 2 under the contact strips, from unit (4,3) to unit (3,2)
+set xinjection [expr {[lindex [cu 3 2] 0] + 4.55}]
+lassign [cu 4 3] x y
+v2 [expr {$x+4.55}] $y
+hw m2 $y $xinjection [expr {$x+4.55}] 0.3
+vw m2 $xinjection $y [lindex [cu 3 2] 1] 0.3
 
 # ---- steering and reset switches with their drivers ----
 # One row: n devices, then p devices. The summing-node switches of the
@@ -630,8 +649,9 @@ set swy -5.6
 set swx1 [devrow -36.0 $swy $items $swtracks]
 
 # IN: metal 5 from the integration units up to the pair's gate bridge
-set xin [expr {[lindex [cu 4 4] 0] - 0.73}]
-set yin4 [lindex [cu 4 4] 1]
+set xin [expr {[lindex [cu 5 4] 0] - 0.73}]
+set yin4 [lindex [cu 5 4] 1]
+hw m3 $TRK(IN) [lindex $TRX(IN) 1] $xin 0.34
 v3 $xin $TRK(IN); v4 $xin $TRK(IN)
 vw m5 $xin $yin4 0.9 1.6
 hw m5 0.9 0.0 $xin 1.6
@@ -647,7 +667,8 @@ vw m4 7.0 71.6 $ychan 0.4
 hw m4 $ychan $xout 7.0 0.8
 # BOT and FB: metal 2 under the array, metal 4 up to the switch row
 set ytop -26.3
-foreach {net x y} [list BOT 1.5 $cay FB [expr {-$cpx+1.5}] [expr {$cay+$cpy}]] {
+set xfeedback [expr {[lindex [cu 2 0] 0] + 1.5}]
+foreach {net x y} [list BOT $xinjection [lindex [cu 3 2] 1] FB $xfeedback [expr {$cay+$cpy}]] {
     v2 $x $y
     vw m2 $x $y $ytop 0.3
     v23 $x $ytop
@@ -656,21 +677,23 @@ foreach {net x y} [list BOT 1.5 $cay FB [expr {-$cpx+1.5}] [expr {$cay+$cpy}]] {
     hw m3 $TRK($net) [expr {min($a,$x)}] [expr {max($b,$x)}] 0.34
     v3 $x $TRK($net)
 }
-# VSS spine at x -42: bottom rail, switch row, capacitor ring
-hw m1 -0.4 -23.0 -42.0 0.5
-v123 -42.0 -0.4
-hw m3 $TRK(VSS) -42.0 [lindex $TRX(VSS) 0] 0.34
-v3 -42.0 $TRK(VSS)
+# VSS spine left of the array: bottom rail, switch row, capacitor ring
+set xleftvss -48.0
+hw m1 -0.4 -23.0 $xleftvss 0.5
+v123 $xleftvss -0.4
+hw m3 $TRK(VSS) $xleftvss [lindex $TRX(VSS) 0] 0.34
+v3 $xleftvss $TRK(VSS)
 lassign [cu 0 3] x y
-hw m3 $y -42.0 [expr {$x-4.0}] 0.6
-v3 -42.0 $y
-vw m4 -42.0 $y -0.4 0.6
-# VDD spine at x -44: top rail and switch row
-hw m1 $yrail -16.0 -44.0 0.5
-v123 -44.0 $yrail
-hw m3 $TRK(VDD) -44.0 [lindex $TRX(VDD) 0] 0.34
-v3 -44.0 $TRK(VDD)
-vw m4 -44.0 $TRK(VDD) $yrail 0.6
+hw m3 $y $xleftvss [expr {$x-4.0}] 0.6
+v3 $xleftvss $y
+vw m4 $xleftvss $y -0.4 0.6
+# VDD spine beside it: top rail and switch row
+set xleftvdd -50.0
+hw m1 $yrail -16.0 $xleftvdd 0.5
+v123 $xleftvdd $yrail
+hw m3 $TRK(VDD) $xleftvdd [lindex $TRX(VDD) 0] 0.34
+v3 $xleftvdd $TRK(VDD)
+vw m4 $xleftvdd $TRK(VDD) $yrail 0.6
 # control inputs, labelled at the left end
 foreach n {STEER RESET} { hw m3 $TRK($n) -40.0 [lindex $TRX($n) 0] 0.34 }
 
@@ -679,7 +702,7 @@ hw m2 $yvbp -25.0 [gx foldA0 0] 0.3
 hw m2 $yvbpc -25.0 [gx cascL 0] 0.3
 pin IN m5 $xin -20.0
 pin VA m4 7.0 -20.0
-pin VFB m4 [expr {-$cpx+1.5}] -20.0
+pin VFB m4 $xfeedback -20.0
 pin VREF m4 -2.0 20.0
 pin VBN m2 25.0 $yvbn
 pin VBNC m2 [expr {[sx casP 0]-0.7}] $yvbnc
