@@ -28,8 +28,8 @@ XMNR SINKR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.7 nf=4 as=1.74 ad=1.7
 * Two units would leave 55.1 degrees at ss_cold on the extracted core, and
 * every 20 fF on the VBNC line costs about 1 degree, so the bias wiring of
 * a later array could not be afforded.
-XCOMP1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCOMP2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCOMP3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCOMP4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+XCOMP1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53
+XCOMP2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53
+XCOMP3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53
+XCOMP4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53
 .ends

@@ -8,15 +8,18 @@ watch the integrator output against a 180 mV window, and each count removes a
 200 fC quantum through a 250 fF injection capacitor and steps a 24-bit up/down
 counter. The counter reading times the quantum, plus the residual charge on
 the integrator, equals the input charge. Full scale is +-4.8 uA at a 100 MHz
-clock, and the quantum is trimmed on every die by a 6-bit tap of a poly
-resistor string. The logic is SystemVerilog, run inside ngspice through
-d_cosim and Verilator.
+clock. Every die is trimmed by two codes: a 6-bit tap of a poly resistor
+string sets the quantum, and a 5-bit offset trim of the amplifier makes the
+quantum equal for both polarities. The logic is SystemVerilog, run inside
+ngspice through d_cosim and Verilator. The integrator core (amplifier, offset
+trim, capacitors and switches) is drawn in Magic and simulated after
+extraction.
 
 ```
                  VREF    VTHP  VTHN           CLK
                   |        |     |             |
- IN --+----------[core: ota, Cint, reset]--VA--+--[comparator hi]--hi--+
-      |                                        +--[comparator lo]--lo--+
+ IN --+-----[core: ota, offset trim, Cint, reset]--VA--+--[comparator hi]--hi--+
+      |               ^ OFFSET[4:0]                   +--[comparator lo]--lo--+
       +--[core: steering, Cinj]--top--[pulse driver]--VTAP--[trim string]--VSH, VSL
               ^ steer                   ^ pulse          TRIM[5:0]     |
               +------------------------ logic: synchronizer, sequencer, counter and latch
@@ -69,15 +72,17 @@ best figure in `signoff/pending`.
 ## 2. Set-up
 
 The project needs these tools on the machine: the `signoff` command, ngspice
-45 with its d_cosim code model and the `vlnggen` script, Verilator, the
-SKY130 kit at `$PDK_ROOT/sky130A`, GNU make, a C++ compiler and Python 3 with
-NumPy and pytest. `signoff` is the project's sign-off: only a last line of
-`SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is
-on the pending list in `signoff/pending`.
+45 with its d_cosim code model and the `vlnggen` script, Verilator, Magic,
+Netgen, KLayout, the SKY130 kit at `$PDK_ROOT/sky130A`, GNU make, a C++
+compiler and Python 3 with NumPy and pytest. `signoff` is the project's
+sign-off: only a last line of `SIGNOFF PASS` is signed off, and
+`SIGNOFF OPEN` means that every failure is on the pending list in
+`signoff/pending`.
 
-The main job builds the logic and runs the channel converting at the typical
-corner:
+The main job builds the logic and the core's layout and runs the channel
+converting at the typical corner:
 
+    make all
     make conversion
 
 The project's own tests:
@@ -85,7 +90,11 @@ The project's own tests:
     make test
 
 `.ci/run` installs what it uses, builds from source, runs `signoff run` on
-every configuration in `signoff/`, then the tests, and prints its wall time.
+every configuration in `signoff/`, then the tests, prints `signoff/pending`
+whole, and prints its wall and CPU time. Two studies run outside CI and
+record their results in `doc/`: `make crossings` runs every block bench at
+the corner crossings (`doc/crossings.rst`), and `make trim-window` compares
+the trim window with a longer one.
 
 ## 3. Simulation rate and CI time
 
@@ -110,9 +119,11 @@ The table below lists where each part lies.
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `channel.spice` joins them |
+| `layout/` | Magic script that draws the core, and its picture script |
 | `rtl/` | channel logic and its d_cosim wrapper |
-| `benches/` | bench scripts and decks, measurement and trim search |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `benches/` | block decks, channel bench scripts, measurement and trim search |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/`, `studies/` | configurations of the runs kept outside CI |
 | `scripts/` | generators of the trim string netlist and of the results table |
 | `tests/` | tests of the measurement code, cases and planted faults |
-| `doc/` | design review table and design failures |
+| `doc/` | design review, design failures, crossings and the layout picture |
