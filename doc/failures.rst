@@ -55,6 +55,38 @@ from schematic runs in plain ngspice unless a note says otherwise.
    A low-Vt 1/1 VBPC diode left 0.42 V across the folding sources. Fix: a
    2.5/1 diode.
 
+2.6 Gain below 60 dB at the top of the output range
+   The ``ota`` bench (core with Cint, detector and comparators, offset code
+   16) gives 55.1 dB at VA = 1.20 V and 61.2 dB at 1.10 V at ss_cold, and
+   46.4 dB and 53.8 dB at the ff, 85 C, 1.62 V crossing, on the schematic
+   and within 0.1 dB on the extracted core. It meets 60 dB over 0.60 to
+   1.20 V at tt (62.3 dB) and ff_hot (63.6 dB). Cause: at 1.62 V and VA =
+   1.20 V only 0.42 V is left for the folding source and its cascode. At
+   ss_cold FOLDR sits at 1.33 V, so the source has 0.29 V and the cascode
+   0.13 V, and both leave saturation. At the ff crossing the cascode has
+   0.09 V. Fix: not made in the amplifier yet; the miss stays listed as
+   ``ota_gain_at_top``.
+
+2.7 Offset trim span short of 16 codes of 0.24 mV a side
+   The ``offset_dac`` bench (core in unity feedback through its closed
+   reset, all 32 codes) gives the spans below, on the schematic and within
+   0.01 mV on the extracted core. The trim is monotonic at every corner and
+   in ten mismatch samples (smallest step 0.18 mV).
+
+   =========  =========  ===========  ===========  ==========
+   Corner     Step (mV)  Below (mV)   Above (mV)   DAC (uA)
+   =========  =========  ===========  ===========  ==========
+   tt         0.212      3.46         3.25         18.2
+   ss_cold    0.184      3.00         2.82         16.5
+   ff_hot     0.257      4.18         3.92         19.5
+   =========  =========  ===========  ===========  ==========
+
+   Cause: five bits with the centre on code 16 leave 16 codes below it and
+   15 above. The step is the unit current over gm, and the unit current,
+   a copy of IBIAS in 6 um long devices, falls at ss while gm rises. Fix:
+   not made. The span above the centre is too short for the extracted
+   core's injection (note 4.8).
+
 3. Comparator
 =============
 
@@ -72,6 +104,17 @@ from schematic runs in plain ngspice unless a note says otherwise.
 3.3 Kickback of 7 to 10 fC a strobe
    It moved the trip point by 3.6 mV with VA on 2 pF through 10 kohm. Fix:
    half-size dummies switched by CLK, giving 3.9 fC and a 0.9 mV shift.
+
+3.4 Ten-sample offset sigma moved with the core's netlist
+   The ``comparator`` bench gave an offset sigma of 2.65 mV over its ten
+   fixed-seed samples with the core's schematic, then 4.43 mV and 3.33 mV
+   with two successive extractions of the core, for the same comparator.
+   Cause: ngspice draws mismatch in netlist order, so any change in the
+   core's devices gives the comparator other draws, and a sigma from ten
+   samples is uncertain by about a quarter. Thirty samples on the
+   extracted core gave 3.55 mV (``signoff sim ... comparator --corner tt
+   --samples 30``), as the estimate of note 3.2. Fix: none in the
+   comparator, which meets its 5 mV budget with every draw so far.
 
 4. Injection path
 =================
@@ -101,6 +144,115 @@ from schematic runs in plain ngspice unless a note says otherwise.
    A 1e-12 ohm link resistor on SUM in a block bench caused numerical noise.
    Fix: a 0 V source as the ammeter.
 
+4.5 Same-sign charge set by switch injection
+   Each count draws an extra charge e = C_B (V_SUM - VREF) + q_inj from the
+   summing node. The ``steering`` bench (offset code 16) reads e from two
+   steering cycles with the pulse idle, and C_B from the change of e at
+   code 0: 306 fF on the schematic and 385 fF on the extracted core at tt,
+   not the 270 fF assumed. The split in fC is given below for ten
+   fixed-seed mismatch samples at tt (``signoff sim ... steering --corner
+   tt --samples 10``) and for the three corners without mismatch, on the
+   schematic and on the extracted core.
+
+   ===================  ================  ================  ================
+   Run                  C_B (V_SUM-VREF)  q_inj             e
+   ===================  ================  ================  ================
+   schematic, samples   -0.54 to -0.07    -0.42 to +0.27    -0.97 to +0.17
+   mean, sigma          -0.25, 0.15       +0.01, 0.21       -0.24, 0.32
+   schematic, corners   -0.26 to -0.24    -0.006 to +0.003  -0.26 to -0.24
+   extracted, samples   -0.75 to -0.15    -1.61 to -0.52    -2.31 to -1.08
+   mean, sigma          -0.45, 0.18       -1.19, 0.29       -1.64, 0.36
+   extracted, corners   -0.34 to -0.30    -1.18 to -1.08    -1.48 to -1.41
+   ===================  ================  ================  ================
+
+   Without mismatch the schematic's e is the offset term alone, set by the
+   trim's fixed pre-injection (V_SUM 0.71 to 0.97 mV below VREF). Under
+   mismatch the injection has twice the variance of the offset term,
+   because Vt mismatch between the steering gates and their half-size
+   dummies leaves their steps on BOT uncancelled. On the extracted core the
+   injection dominates the mean as well (note 4.8). Q+ - Q- also holds a
+   term outside 2e, +0.13, +0.51 and +0.05 fC at tt, ss_cold and ff_hot on
+   the schematic, because the -1 count's charge edge is the rise through
+   the trim string and the top plate is still 0.5 mV (tt) to 1.6 mV
+   (ss_cold) short of VTAP when the steering opens. Fix: none in the
+   switches. The offset trim nulls the measured Q+ - Q-, so it removes the
+   sum whichever term dominates. One code moves e by C_B x 0.21 mV, 0.065
+   fC on the schematic and 0.082 fC extracted, and Q+ - Q- by twice that.
+   The schematic samples need -3 to +14 codes from the centre. The
+   extracted core needs +17 codes at tt and +13 to +28 in the samples, so
+   8 of 10 samples lie beyond the 15 codes above the centre.
+
+4.6 Quantum asymmetry under mismatch, three attempts
+   ``quantum_mismatch`` missed in the first landing: one of ten tt samples
+   gave -0.54% on its worse polarity with Q+ and Q- 0.95% apart. Cause:
+   every count takes C_B (V_SUM - VREF) + q_inj from the summing node
+   whatever its polarity, and the gain trim centres only the mean of Q+
+   and Q-. The attempts are recorded below.
+
+   * Attempt 1, first landing: gain trim alone. Worst sample -0.54%
+     (missed).
+   * Attempt 2: offset trim of the amplifier (``circuits/offset_dac.spice``),
+     set by the trim search with the gain code, 1.0 us trim windows.
+     ``signoff sim signoff/channel.toml quantum --corner tt`` on the
+     schematic (commit 1965dd3): every sample met, worst 0.25% (sample 3),
+     Q+ - Q- within +-0.031% after trim against -0.57% to +0.26% before,
+     offset codes 13 to 23.
+   * Attempt 3: the same with 0.5 us trim windows, in the full CI run named
+     in the README.
+
+4.7 Offset trim bits of scaled width
+   The first offset DAC used one sink a bit, 1 to 16 um wide at L = 4. At
+   tt the step from code 15 to 16 was 0.8 mV against 0.31 mV elsewhere.
+   Cause: below about 4 um the current per um of width falls with width.
+   Fix: every bit is built of repeated unit devices (W = 1 um, L = 6 um),
+   which gave 0.21 to 0.23 mV a step at tt with no jump at the most
+   significant bit (DC operating points of the core in unity feedback).
+
+4.8 Steering gap and injection lost in the drawn core
+   The ``steering`` bench on the extracted core gives a break-before-make
+   gap of 2.2 ns at tt, 3.5 ns at ss_cold and 1.6 ns at ff_hot against 0.2
+   to 1 ns, and a net injection of -1.13, -1.18 and -1.08 fC a count
+   against 0.2 fC. The schematic gives 0.41, 0.60 and 0.32 ns and under
+   0.01 fC. Cause: every net of the gate drivers and gap delays carries 20
+   to 28 fF of extracted wiring, which the minimum inverters at L = 0.5 drive
+   about five times slower. BOT couples 1.74 fF to the reference PMOS gate
+   and 1.17 fF to the reference NMOS gate, and the 0.6 fF left uncancelled
+   puts about 1 fC on BOT as the reference switch opens, which the summing
+   switch then carries into IN. Fix: not made yet. The driver must be
+   compacted or its delays resized for the drawn wiring, and the two gates
+   of each switch routed symmetrically about BOT.
+
+4.9 Top-plate fall tail set by the reference gate
+   The ``pulse_driver`` bench (extracted core, schematic driver and trim
+   string) gives a fall tail of 0.69 ns at ss_cold against the driver's
+   0.5 ns budget, at every code, and 0.39 ns at tt and 0.27 ns at ff_hot.
+   Cause: the tail is not the driver's own. The falling top plate pushes
+   BOT below VREF, and BOT returns through the reference steering gate. The
+   return current flows through Cinj, the pull-down and the 50 ohm VQL
+   source, so the top plate settles with the same time constant, which
+   follows the ``steering`` bench's ``tau_ref_ns`` (0.72, 0.38 and 0.26 ns)
+   at every corner and crossing. When the steering next moves, 5 ns after
+   the fall, 0.042% of the swing is left on the top plate at ss_cold. Fix:
+   not made. The tail can meet 0.5 ns only with a reference gate faster
+   than the steering budget asks (Ron Cinj at most 1 ns).
+
+4.10 Trim string source over 3 kohm and 0.5 pF
+   The ``trim_string`` bench scans all 64 codes for the impedance seen from
+   the top plate back to the bench levels with the pull-up on: R at 10 kHz,
+   and C from the -3 dB frequency, Cinj included, so that R C is the
+   top-plate time constant. R is 2.87, 3.25 and 2.60 kohm at tt, ss_cold
+   and ff_hot, over 3 kohm at ss_cold (code 28), and C is 0.70, 0.77 and
+   0.62 pF, over 0.5 pF at every corner (extracted core, schematic string
+   and driver). The rise tail of the ``pulse_driver`` bench, 2.36, 2.88 and
+   2.00 ns at code 32 or 29, misses the 1.5 ns budget at every corner, not
+   at ss_cold alone, and 15 ns after a rise 0.24% of the swing is left at
+   ss_cold (0.068% at tt) against the 0.01% of the charge budget. Cause:
+   R is 1.1 to 1.25 kohm at the end codes, the mux and pull-up alone, and
+   the string adds 1.5 to 2.0 kohm at mid codes. Cinj is about 250 fF of C,
+   and most of the rest is the seven idle group buses that the shared line
+   selects hang on the string (note 4.3). Fix: not made; the miss stays
+   listed as ``trim_rise_tau``.
+
 5. Benches
 ==========
 
@@ -126,3 +278,87 @@ from schematic runs in plain ngspice unless a note says otherwise.
    wrdata prints, so the record held one time twice. Fix: the record reader
    keeps the later of two equal times, prints more digits, and still fails
    on time that goes back (``tests/test_harness.py``).
+
+5.4 Trim window shortened, with its precision shown
+   The trim runs were most of the CI time. The window of each polarity was
+   cut from 1.0 us (12 counts at 2.4 uA) to 0.5 us. At tt, codes 28 and 17,
+   Q+ - Q- read -0.020 fC with 0.5 us, -0.014 fC with 1.0 us and -0.010 fC
+   with 2.0 us (``measure_quanta`` of ``benches/trim.py``, schematic, in
+   the ngspice settings of signoff's runs), so the short window is
+   0.010 fC, under a tenth of an offset step, from the long one. A 0.4 us window
+   gave -0.052 fC and was not taken. ``make trim-window`` repeats the
+   comparison through signoff.
+
+5.5 Drift lists broke the model header
+   The drift row passes its temperatures and supplies as lists
+   (``drift_temps = "0 85"``). signoff writes them into the header as
+   ``.param drift_temps=0 85``, which ngspice refuses, so every drift run
+   stopped at its first simulation. Fix: the harness drops these two
+   ``.param`` lines from the header it includes and reads the lists from
+   ``SIGNOFF_DRIFT_TEMPS`` and ``SIGNOFF_DRIFT_VDDS``
+   (``tests/test_harness.py``).
+
+5.6 Hand runs disagreed with signoff's runs
+   A deck run by hand gave Q+ 0.007% away from the same deck run through
+   signoff. Cause: signoff's runs start ngspice with
+   ``set ngbehavior=hsa``, which the hand runs lacked. Fix: comparisons are
+   made only between runs with the same ngspice settings.
+
+6. Core layout
+==============
+
+Figures in this section are from the extracted core in ``signoff sim
+signoff/core.toml loop_gain`` and from Magic's rules in ``signoff run
+signoff/core.toml --only drc,lvs``.
+
+6.1 Contact stripes off by 0.125 to 0.18 um
+   Wires placed from the computed stripe positions missed the contacts, and
+   the dummies' ties broke the spacing rules. Cause: the kit's generator
+   centres a cell on its bounding box, so a gate pad on one side only moves
+   the channel off the cell origin. Fix: ``layout/core.tcl`` finds the
+   channel of each generated cell and places the cell by it.
+
+6.2 Input pair out of reach of its taps
+   Magic's latch-up rule (tap within 15 um) failed in the middle of the
+   pair, whose 43.75 um fingers span 34 um. Fix: two mirrored halves of
+   ABBAABBA with a substrate tap column on the axis, the gate bars bridged
+   over it in metal 2.
+
+6.3 VA, VFB, TOP and VSS shorted in the first extraction
+   Cause: the capacitor array reused two coordinate names of the amplifier,
+   so the VREF and IN via stacks were drawn inside the array. Fix: names of
+   their own.
+
+6.4 Via stacks too close to the MIM plates
+   The kit's deck asks 1.2 um from a MIM bottom plate to other metal 3, and
+   Magic 1.34 um from the cap. Fix: the array moved 2 um down, the stacks
+   at a fixed height above it.
+
+6.5 Phase margin 54.0 degrees at ss_cold, 1 pF
+   The first extracted core missed the 55 degree limit, where the schematic
+   gave 56.2. Cause: the folding nodes carried 76 and 94 fF of extracted
+   wiring and coupling, mostly metal 1 on the drain stripes of MPL and MPR
+   beside the gates and the VDD stripes, FOLDL and FOLDR running side by
+   side to the offset switches, and the pre-injection line beside D0. Fix:
+   the drain stripes of the current sources and cascodes carry metal 1 only
+   near their straps (local interconnect collects the current), FOLDL and
+   FOLDR take separate routes, and the pre-injection units sit at the top of
+   the sink column. The folding nodes now carry 54 and 63 fF, and the margin
+   is 55.14 degrees at ss_cold, 55.66 at tt and 56.33 at ff_hot.
+
+6.6 Contact arrays clashing on shared stripes
+   Giving the stripes shared with the dummies less metal 1 left two
+   different contact arrays on one stripe, and both decks failed. Fix: only
+   the middle stripes of a cell, which no other cell shares, get less
+   metal 1.
+
+6.7 Phase margin with no room for the bias wiring
+   The extracted core met the 55 degree limit at ss_cold and 1 pF by 0.14
+   degrees, and every 20 fF on the VBNC line costs about 1 degree. Cause:
+   an output capacitor of only two 125 fF units. Fix: four output units, in
+   an array grown to 8 x 6. With no centre column, the two injection units
+   share the array's centre only on a diagonal of the middle columns, so TOP
+   crosses the OUT channel in metal 5 and BOT joins its units in metal 2
+   under their contact strips. ``signoff run signoff/core.toml`` (extracted
+   core, 1 pF) gives 59.08 degrees at ss_cold, 59.36 at tt and 59.82 at
+   ff_hot, and the folding nodes keep their extracted capacitance.

@@ -1,0 +1,114 @@
+Offset trim of the core, summing-node offset at every code
+*------------------------------------------------------------------------------
+* offset_dac.sp
+* Offset trim step, range, monotonicity and current
+*------------------------------------------------------------------------------
+* The core runs in unity feedback through its closed reset switch, so V(IN)
+* - V(VREF) is the input-referred offset that the trim sets. No pin of the
+* core carries the trim's current alone, so a second offset_dac, taken
+* from the schematic, gives the current with its folding nodes held at the
+* core's own levels.
+.include ../circuits/offset_dac.spice
+.param offset=16
+.param fold_left=1.4
+.param fold_right=1.4
+
+* Supply, bias and levels through their bench impedances
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 0.5
+Vbias bias_source 0 {vdd}
+Ibias bias_source ibias 10u
+Rbias bias_source ibias 10Meg
+Vvref vref_source 0 0.9
+Rvref vref_source vref 50
+Vvthp vthp_source 0 0.99
+Rvthp vthp_source vthp 50
+Vvthn vthn_source 0 0.81
+Rvthn vthn_source vthn 50
+Vtop top_source 0 1.1
+Rtop top_source top 1k
+
+* Offset code, static pins through 1 kohm
+Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
+Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
+Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
+Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
+Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
+Roffset4 offset4_source o4 1k
+Roffset3 offset3_source o3 1k
+Roffset2 offset2_source o2 1k
+Roffset1 offset1_source o1 1k
+Roffset0 offset0_source o0 1k
+
+* Reset closed, steering on VREF, comparators precharged
+Vreset_n reset_n_source 0 0
+Rreset_n reset_n_source reset_n_a 1k
+Vsteer steer_source 0 0
+Rsteer steer_source steer_a 1k
+Vclk clk 0 0
+Xinv_reset reset_n_a 0 0 vdd vdd reset sky130_fd_sc_hd__inv_2
+Xbuf_steer steer_a 0 0 vdd vdd steer sky130_fd_sc_hd__buf_2
+
+* Detector capacitance through 100 ohm
+Cdet det 0 10p
+Rdet det in 100
+
+* Core in its channel connection, comparators on VA
+Xbias ibias vbn vbnc vbp vbpc vdd 0 bias
+Xcore in va va vref vbn vbnc vbp vbpc top steer reset o4 o3 o2 o1 o0 vdd 0 core
+Xhigh va vthp clk hi vdd 0 comparator
+Xlow vthn va clk lo vdd 0 comparator
+Xbuf_hi hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
+Xbuf_lo lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
+
+* Current replica from the schematic, folding nodes at the core's levels
+Vfold_left fold_left_source 0 {fold_left}
+Vfold_right fold_right_source 0 {fold_right}
+Xreplica fold_left_source fold_right_source o4 o3 o2 o1 o0 vbn vdd 0 offset_dac
+
+.control
+set num_threads=1
+
+* Folding-node levels at the centre code
+op
+let level_left = v(xcore.foldl)
+let level_right = v(xcore.foldr)
+alterparam fold_left=$&level_left
+alterparam fold_right=$&level_right
+
+* Every code, kept in the constants plot across the runs
+setplot const
+let offset_mv = vector(32)
+let current_ua = vector(32)
+let code = 0
+while code < 32
+  alterparam offset=$&code
+  reset
+  op
+  let const.offset_mv[code] = 1e3*(v(in) - v(vref))
+  let const.current_ua[code] = -1e6*(i(vfold_left) + i(vfold_right))
+  let code = code + 1
+end
+
+* Figures, with the amplifier's own offset midway between codes 19 and 20,
+* where the trim sinks the same current from both folding nodes
+setplot const
+let code0_mv = offset_mv[0]
+let code15_mv = offset_mv[15]
+let centre_mv = offset_mv[16]
+let code17_mv = offset_mv[17]
+let code31_mv = offset_mv[31]
+let balanced_mv = (offset_mv[19] + offset_mv[20])/2
+let step_mv = (offset_mv[31] - offset_mv[0])/31
+let step_centre_mv = (offset_mv[17] - offset_mv[15])/2
+let span_below_mv = offset_mv[16] - offset_mv[0]
+let span_above_mv = offset_mv[31] - offset_mv[16]
+let steps_mv = offset_mv[1,31] - offset_mv[0,30]
+let min_step_mv = vecmin(steps_mv)
+let max_step_mv = vecmax(steps_mv)
+let current_max_ua = vecmax(current_ua)
+print code0_mv code15_mv centre_mv code17_mv code31_mv balanced_mv
+print step_mv step_centre_mv span_below_mv span_above_mv
+print min_step_mv max_step_mv current_max_ua
+.endc
+.end
