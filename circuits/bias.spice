@@ -22,4 +22,9 @@ XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.6 pd=
 XMP3 P3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.6 pd=20.6
 XMPC3 VBNC VBPC P3 VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=0.35 as=1.93 ad=1.93 ps=13.9 pd=13.9
 XMNCD VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Estimated wire loads: bias lines to the core, 100 um of met2 at 0.1 fF/um
+Cwire_vbn VBN VSS 10f
+Cwire_vbnc VBNC VSS 10f
+Cwire_vbp VBP VSS 10f
+Cwire_vbpc VBPC VSS 10f
 .ends

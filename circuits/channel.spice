@@ -36,6 +36,17 @@ Xbuf_pulse pulse_n_a VSS VSS VDD VDD pulseb sky130_fd_sc_hd__buf_2
 Xbuf_steer steer_a VSS VSS VDD VDD steer sky130_fd_sc_hd__buf_2
 Xinv_reset reset_n_a VSS VSS VDD VDD reset sky130_fd_sc_hd__inv_2
 
+* Estimated wire loads on the interface nets, met2 at 0.1 fF/um
+* comparator outputs to their interface cells, 30 um
+Cwire_hi hi VSS 3f
+Cwire_lo lo VSS 3f
+* buffered clock to both comparators, 60 um
+Cwire_clock clk_buf VSS 6f
+* pulse, steering and reset controls into the analog blocks, 50 um
+Cwire_pulseb pulseb VSS 5f
+Cwire_steer steer VSS 5f
+Cwire_reset reset VSS 5f
+
 * Logic in d_cosim, through bridges with their delays set
 * Every logic output is low at the operating point, which closes the
 * integrator reset and gives the summing node a DC path.

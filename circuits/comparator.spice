@@ -58,4 +58,25 @@ XM23 mid_q_n q   VDD     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.
 XM24 OUT q_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XM25 OUT q_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
+* Estimated wire loads, met1 at 0.1 fF/um
+* Both sides of the latch get the same length, so wiring adds no offset.
+* inputs, 5 um of gate line each
+Cwire_inp INP VSS 0.5f
+Cwire_inn INN VSS 0.5f
+* clock, 20 um to the tail switch, dummies and precharge devices
+Cwire_clk CLK VSS 2f
+* tail, 5 um
+Cwire_tail tail VSS 0.5f
+* pair drains, 8 um each
+Cwire_drain_p drain_p VSS 0.8f
+Cwire_drain_n drain_n VSS 0.8f
+* latch outputs, 10 um each
+Cwire_set_n set_n VSS 1f
+Cwire_reset_n reset_n VSS 1f
+* buffered outputs and SR latch, 5 um each
+Cwire_set set VSS 0.5f
+Cwire_reset reset VSS 0.5f
+Cwire_q q VSS 0.5f
+Cwire_q_n q_n VSS 0.5f
+
 .ends

@@ -232,9 +232,11 @@ from schematic runs in plain ngspice unless a note says otherwise.
    source, so the top plate settles with the same time constant, which
    follows the ``steering`` bench's ``tau_ref_ns`` (0.72, 0.38 and 0.26 ns)
    at every corner and crossing. When the steering next moves, 5 ns after
-   the fall, 0.042% of the swing is left on the top plate at ss_cold. Fix:
-   not made. The tail can meet 0.5 ns only with a reference gate faster
-   than the steering budget asks (Ron Cinj at most 1 ns).
+   the fall, 0.042% of the swing is left on the top plate at ss_cold. A
+   trial with the pull-down twice as wide, not kept, left the tail at
+   0.69 ns and the swing left at 5 ns at 0.016%. Fix: not made. The tail
+   can meet 0.5 ns only with a reference gate faster than the steering
+   budget asks (Ron Cinj at most 1 ns).
 
 4.10 Trim string source over 3 kohm and 0.5 pF
    The ``trim_string`` bench scans all 64 codes for the impedance seen from

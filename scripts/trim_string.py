@@ -19,6 +19,15 @@ N_STACK = "sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=
 P_MIN = "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 P_INV = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 
+# Wire loads
+TAP_WIRE = "0.4f"
+TURN_WIRE = "1.9f"
+BUS_WIRE = "3.5f"
+LINE_WIRE = "12f"
+GROUP_WIRE = "1.5f"
+CODE_WIRE = "3f"
+VTAP_WIRE = "6f"
+
 
 def nand3(name, out, inputs):
     """Active-low line: three parallel PMOS, three stacked NMOS."""
@@ -77,8 +86,34 @@ def netlist():
     out += ["", "* second level, one low-Vt PMOS a group, VTAP on the inner diffusion"]
     for group in range(TAPS // GROUP):
         out.append(f"Xgroup{group} bus{group} group_b{group} VTAP VDD {SWITCH}")
+    out += wire_loads()
     out += ["", ".ends trim_string", ""]
     return "\n".join(out)
+
+
+def wire_loads():
+    """Estimated wiring of a string laid out as one column a group."""
+    out = [
+        "",
+        "* Estimated wire loads, met1 and met2 at 0.1 fF/um",
+        "* segment joint to its tap switch, 4 um, and 15 um more where the",
+        "* string turns into the next column",
+    ]
+    out += [f"Cwire_tap{tap} tap{tap} VSS {TURN_WIRE if tap % GROUP == 0 else TAP_WIRE}"
+            for tap in range(1, TAPS)]
+    out.append("* group bus along eight switches and on to its group switch, 35 um")
+    out += [f"Cwire_bus{group} bus{group} VSS {BUS_WIRE}" for group in range(TAPS // GROUP)]
+    out.append("* tap line across all eight columns, 120 um")
+    out += [f"Cwire_line{line} line_b{line} VSS {LINE_WIRE}" for line in range(GROUP)]
+    out.append("* group select to its one switch, 15 um")
+    out += [f"Cwire_group{group} group_b{group} VSS {GROUP_WIRE}" for group in range(TAPS // GROUP)]
+    out.append("* code bits and their inverses to the decoders, 30 um")
+    for bit in range(6):
+        out.append(f"Cwire_code{bit} T{bit} VSS {CODE_WIRE}")
+        out.append(f"Cwire_code_b{bit} T{bit}_b VSS {CODE_WIRE}")
+    out.append("* VTAP line from the group switches to the pulse driver, 60 um")
+    out.append(f"Cwire_vtap VTAP VSS {VTAP_WIRE}")
+    return out
 
 
 if __name__ == "__main__":

@@ -1,0 +1,249 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst
+.. Block benches at the corner crossings
+.. ----------------------------------------------------------------------------
+
+=====================================
+Block benches at the corner crossings
+=====================================
+
+1. Crossings
+============
+
+The sign-off corners join the slow process to the cold end, the low supply
+and high resistors and capacitors, and the fast process to the hot end, the
+high supply and low passives. The ranges of the specification also allow
+the three crossings below. Every block bench runs once at each of them,
+outside CI, before the corners count as closed.
+
+====================  =======  ======  ===========  =====================
+Crossing              Process  Supply  Temperature  Resistors, capacitors
+====================  =======  ======  ===========  =====================
+ff_hot_low_supply     ff       1.62 V  85 C         typical
+ss_cold_passives_low  ss       1.62 V  0 C          low
+ff_hot_passives_high  ff       1.98 V  85 C         high
+====================  =======  ======  ===========  =====================
+
+2. Run
+======
+
+``crossings/blocks.toml`` holds the crossings, the cells of
+``signoff/channel.toml`` and the seven block benches. After ``make all``,
+which builds the core's layout, ``make crossings`` runs the command below.
+It keeps its summary in ``build/crossings.log`` and each run's deck and log,
+with every figure the bench prints, in
+``build/crossings/spec/BENCH/CROSSING``.
+
+.. code-block:: sh
+
+   signoff sim crossings/blocks.toml ota offset_dac steering reset_switch \
+       comparator pulse_driver trim_string \
+       --corner ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high \
+       --out build/crossings -j $(nproc)
+
+Each bench runs once at each crossing, without mismatch. The core is its
+extracted layout (capacitance only, extracted by signoff from
+``build/layout/core.gds``), and the bias, comparators, pulse driver, trim
+string and interface cells are schematics with estimated wire loads. The
+figures of the amplifier, offset trim, steering and reset switch therefore
+come from the extracted layout. Those of the comparator, pulse driver and
+trim string come from their schematics, loaded by or driving the extracted
+core. Rows that need mismatch samples (the offset sigmas) are not run here.
+
+Every bench ran to its end at every crossing, and no block stops working
+at any of them. Section 4 lists the budgets that are missed.
+
+3. Figures
+==========
+
+Each table gives the figures as the bench prints them, with the block
+budget of the plan where there is one. A value that misses its budget is
+marked with an asterisk.
+
+3.1 Amplifier
+-------------
+
+The ``ota`` bench runs the core with its reset open and both comparators on
+VA. Gains are open loop at 100 Hz at the output level in the name, and the
+offset is V(IN) - V(VREF) at offset code 16.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+gm_ms                 >= 3        3.58               4.33                  3.73
+supply_ma             <= 0.6      0.522              0.509                 0.542
+gain_060_db           >= 60       63.1               67.4                  64.6
+gain_090_db           >= 60       62.1               65.3                  66.1
+gain_110_db           >= 60       53.8 *             61.2                  64.7
+gain_120_db           >= 60       46.5 *             55.1 *                63.6
+gain_worst_db         >= 60       46.5 *             55.1 *                63.6
+offset_mv                         -1.04              -0.73                 -1.00
+level_error_mv                    0.74               0.51                  0.57
+====================  ==========  =================  ====================  ====================
+
+3.2 Offset trim
+---------------
+
+The ``offset_dac`` bench reads V(IN) - V(VREF) of the core in unity
+feedback at every code. The span budget is 16 codes of 0.24 mV on each side
+of the centre.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+code0_mv                          -5.19              -3.74                 -5.18
+code15_mv                         -1.29              -0.91                 -1.25
+centre_mv                         -1.04              -0.73                 -1.00
+code17_mv                         -0.78              -0.55                 -0.74
+code31_mv                         2.86               2.09                  2.91
+balanced_mv                       -0.127             -0.075                -0.089
+step_mv               about 0.24  0.260              0.188                 0.261
+step_centre_mv                    0.255              0.184                 0.256
+min_step_mv           > 0         0.250              0.179                 0.251
+max_step_mv                       0.261              0.189                 0.262
+span_below_mv         >= 3.84     4.15               3.00 *                4.17
+span_above_mv         >= 3.84     3.90               2.82 *                3.92
+current_max_ua        <= 20       18.8               16.5                  19.5
+====================  ==========  =================  ====================  ====================
+
+3.3 Steering
+------------
+
+The ``steering`` bench drives the steering through the real top-plate
+drive with Cinj and reads the charge of each count from VA.
+
+======================  ==========  =================  ====================  ====================
+Figure                  Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+======================  ==========  =================  ====================  ====================
+ron_cinj_ns             <= 1        0.390              0.622                 0.339
+tau_sum_ns                          0.390              0.622                 0.339
+tau_ref_ns                          0.363              0.589                 0.318
+gap_to_sum_ns           0.2 to 1    2.41 *             3.48 *                1.63 *
+gap_to_ref_ns           0.2 to 1    2.37 *             3.41 *                1.61 *
+injection_fc            +-0.2       -1.03 *            -1.17 *               -1.12 *
+cint_pf                             2.135              1.868                 2.415
+cb_ff                               388                350                   415
+vsum_offset_mv                      -1.00              -0.71                 -0.98
+offset_term_fc                      -0.39              -0.25                 -0.41
+extra_charge_fc                     -1.42              -1.41                 -1.52
+extra_charge_repeat_fc              -0.010             -0.005                -0.007
+q_plus_fc                           209.4              182.6                 238.4
+q_minus_fc                          212.2              185.4                 241.1
+asymmetry_pct                       -1.30              -1.51                 -1.16
+======================  ==========  =================  ====================  ====================
+
+3.4 Reset switch
+----------------
+
+The ``reset_switch`` bench reads the T-switch resistance with the
+full-scale current flowing through it, at each polarity.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+resistance_in_kohm                3.25               7.58                  1.87
+resistance_out_kohm               3.25               6.64                  1.87
+resistance_kohm       <= 10       3.25               7.58                  1.87
+====================  ==========  =================  ====================  ====================
+
+3.5 Comparator
+--------------
+
+The ``comparator`` bench runs the high comparator on VA from the core, with
+the low comparator on the same net and one interface cell on each output.
+The decision time is from the clock at the comparator to its output, at
+the overdrive printed beside it, and the kickback is the charge into the
+input over one evaluation.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+decision_ns           <= 2        0.733              1.097                 0.580
+overdrive_mv                      5.00               4.98                  4.98
+offset_mv                         -1.85              -0.77                 -1.32
+kickback_fc                       4.34               3.66                  4.34
+====================  ==========  =================  ====================  ====================
+
+3.6 Pulse driver
+----------------
+
+The ``pulse_driver`` bench drives the core's top plate through the trim
+string and the pulse driver at four codes. Each time constant is that of
+the settling tail from 1% to 0.1% of the swing. The last two figures are
+the swing still to settle 15 ns after a rise and 5 ns after a fall, at the
+worst code.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+rise_tau_ns_code0     <= 1.5      0.730              1.013                 0.777
+rise_tau_ns_code29    <= 1.5      2.441 *            2.198 *               2.598 *
+rise_tau_ns_code32    <= 1.5      2.443 *            2.201 *               2.603 *
+rise_tau_ns_code63    <= 1.5      0.666              0.786                 0.705
+rise_tau_ns           <= 1.5      2.443 *            2.201 *               2.603 *
+fall_tau_ns_code0     <= 0.5      0.372              0.572 *               0.332
+fall_tau_ns_code29    <= 0.5      0.370              0.574 *               0.330
+fall_tau_ns_code32    <= 0.5      0.370              0.574 *               0.330
+fall_tau_ns_code63    <= 0.5      0.372              0.578 *               0.332
+fall_tau_ns           <= 0.5      0.372              0.578 *               0.332
+rise_left_15ns_pct                0.071              0.042                 0.134
+fall_left_5ns_pct                 0.00016            0.0091                0.00042
+====================  ==========  =================  ====================  ====================
+
+3.7 Trim string
+---------------
+
+The ``trim_string`` bench reads the string current, and scans all 64 codes
+for the impedance seen from the top plate back to the bench levels with the
+pull-up on. The resistance is taken at 10 kHz. The capacitance, Cinj
+included, is the one that gives the impedance's -3 dB frequency with that
+resistance, so that their product is the top-plate time constant. Each
+figure is the worst over the codes, and the code is printed beside it.
+
+====================  ==========  =================  ====================  ====================
+Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+string_current_ua     <= 50       38.4               45.2                  34.0
+tap_resistance_kohm   <= 3        2.80               2.83                  3.04 *
+tap_resistance_code               30                 27                    30
+tap_capacitance_pf    <= 0.5      0.713 *            0.632 *               0.747 *
+tap_capacitance_code              35                 37                    35
+tap_tau_ns                        1.99               1.76                  2.26
+tap_tau_code                      32                 31                    32
+====================  ==========  =================  ====================  ====================
+
+4. Budgets missed
+=================
+
+The comparator, the reset switch and the string current meet their budgets
+at every crossing. The misses are listed below.
+
+====================  ============================================  ==================================
+Block                 Miss                                          Crossings
+====================  ============================================  ==================================
+Amplifier             gain 46.5 dB at VA = 1.20 V and 53.8 dB at    ff_hot_low_supply,
+                      1.10 V; 55.1 dB at 1.20 V                     ss_cold_passives_low
+Offset trim           span 3.00 and 2.82 mV below and above the     ss_cold_passives_low
+                      centre, step 0.188 mV
+Steering              gap 1.6 to 3.5 ns, net injection -1.03 to     all three
+                      -1.17 fC a count
+Pulse driver          rise tail 2.20 to 2.60 ns at mid codes        all three
+Pulse driver          fall tail 0.578 ns                            ss_cold_passives_low
+Trim string           capacitance 0.63 to 0.75 pF                   all three
+Trim string           resistance 3.04 kohm                          ff_hot_passives_high
+====================  ============================================  ==================================
+
+The amplifier's gain at the top of its output range is lower at
+ff_hot_low_supply than at any sign-off corner. At 1.62 V and VA = 1.20 V
+the folding source and its cascode are left too little headroom
+(``ota_gain_at_top``, failure note 2.6). The offset
+trim's span is shortest at ss_cold_passives_low, where its unit current is
+smallest against the amplifier's gm (note 2.7). The steering misses come
+from the extracted core and are the same at the sign-off corners (note
+4.8). The rise tail is longest at ff_hot_passives_high, where the
+resistors are high, and misses at every crossing as at every corner
+(``trim_rise_tau``, notes 4.3 and 4.10). The fall tail follows the
+reference steering gate, whose time constant is 0.589 ns at
+ss_cold_passives_low (note 4.9). The trim string's capacitance misses at
+every crossing as at every corner, and its resistance passes 3 kohm at the
+crossing with high resistors, as it does at ss_cold (note 4.10).
