@@ -50,18 +50,18 @@ signoff: logic
 test: logic
 	$(PYTHON) -m pytest -q tests
 
+# Trim window against a window four times longer, outside CI
+.PHONY: trim-window
+trim-window: logic layout
+	signoff sim studies/trim_window.toml trim_window --corner tt --out build/trim_window
+
 # Block benches once at each corner crossing, outside CI; figures in
 # build/crossings.log, runs in build/crossings
 CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
 BLOCK_BENCHES := ota offset_dac steering reset_switch comparator pulse_driver trim_string
 
-# Trim window against a window four times longer, outside CI
-.PHONY: trim-window
-trim-window: logic
-	signoff sim studies/trim_window.toml trim_window --corner tt --out build/trim_window
-
 .PHONY: crossings
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim crossings/blocks.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
 		--out build/crossings -j $$(nproc) > build/crossings.log 2>&1; \
