@@ -306,6 +306,14 @@ from schematic runs in plain ngspice unless a note says otherwise.
    ``set ngbehavior=hsa``, which the hand runs lacked. Fix: comparisons are
    made only between runs with the same ngspice settings.
 
+5.7 Leakage drift window halved
+   The leakage bench read the drift of VA from 10 to 50 us after the clock
+   stopped, 2.6 minutes of CPU a run, and CI makes 13 such runs. At ff_hot
+   on the extracted core the window from 5 to 25 us gave 4.095 pA against
+   4.093 pA for the long one (``benches/leakage.py`` on one header and
+   netlist of ``signoff sim signoff/channel.toml leakage --corner ff_hot``),
+   so the bench now uses the short window.
+
 6. Core layout
 ==============
 
