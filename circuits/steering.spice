@@ -47,14 +47,15 @@ XPref_gate_p ref_pgate ref_enable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=
 XNref_gate_n ref_ngate ref_pgate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XPref_gate_n ref_ngate ref_pgate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* gap delays, two inverters at l=0.5 each (0.3 to 0.6 ns gap)
-XNsum_delay_a sum_delay_mid sum_ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPsum_delay_a sum_delay_mid sum_ngate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNsum_delay_b sum_delayed sum_delay_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPsum_delay_b sum_delayed sum_delay_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNref_delay_a ref_delay_mid ref_ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPref_delay_a ref_delay_mid ref_ngate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XNref_delay_b ref_delayed ref_delay_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XPref_delay_b ref_delayed ref_delay_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* gap delays, two inverters at l=0.4 each; the drawn driver's wiring adds
+* about half again to the gap, which l=0.4 keeps under 1 ns at ss_cold
+XNsum_delay_a sum_delay_mid sum_ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPsum_delay_a sum_delay_mid sum_ngate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XNsum_delay_b sum_delayed sum_delay_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPsum_delay_b sum_delayed sum_delay_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XNref_delay_a ref_delay_mid ref_ngate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPref_delay_a ref_delay_mid ref_ngate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XNref_delay_b ref_delayed ref_delay_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XPref_delay_b ref_delayed ref_delay_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 .ends steering

@@ -372,3 +372,61 @@ signoff/core.toml --only drc,lvs``.
    under their contact strips. ``signoff run signoff/core.toml`` (extracted
    core, 1 pF) gives 59.08 degrees at ss_cold, 59.36 at tt and 59.82 at
    ff_hot, and the folding nodes keep their extracted capacitance.
+
+6.8 Steering gap of 2.2 ns and -1.13 fC of net charge
+   benches/steering.sp, run by ``signoff sim`` on the extracted core at tt,
+   gave a break-before-make gap of 2.2 ns and a net steering charge of
+   -1.13 fC a count, where the schematic gave 0.41 ns and -0.006 fC. Cause:
+   the steering and reset devices stood in one row about 100 um long with a
+   metal 3 track for every net along it, so each driver net carried 20 to
+   28 fF of wiring. The antiphase gate lines of the reference side coupled
+   0.57 fF more to BOT than those of the summing side, and BOT ran beside
+   IN and VREF along the row (6.7 and 6.9 fF). Fix: the switches form two
+   mirror halves about the BOT riser, BOT stripes running down to a strap
+   and the gate lines across the tops, and the driver stands above them as
+   a two-row block whose summing half mirrors the reference half. Each gate
+   line now couples 0.60 or 0.64 fF to BOT, the same on both sides, the
+   steering driver nets carry 2.1 to 6.9 fF, the reset driver nets 7.3 and
+   5.6 fF, and BOT couples 2.5 fF to IN.
+
+6.9 STEER beside a gate line
+   With the driver first drawn as one channel, STEER ran the length of the
+   block beside the summing NMOS gate line (1.5 fF), and the net steering
+   charge moved to +0.06 to +0.10 fC over the three corners
+   (benches/steering.sp, extracted). Cause: STEER has no mirror image, so
+   its edges reach one side's gate line only. The same 1.5 fF added to the
+   schematic moved its charge by +0.12 fC. Fix: STEER and steer_b run in
+   metal 1 over the VSS rail and reach the NORs and the input inverter by
+   short risers.
+
+6.10 Gap of 1.14 ns at ss_cold
+   With mirror halves the extracted gap still reached 1.14 ns at ss_cold
+   (benches/steering.sp, extracted), against the 1 ns limit. Cause: each
+   node of the gap delay lay beside the node that drives it, so its
+   coupling counted twice against the weak L = 0.5 um inverters. With the
+   wiring of the two delay middle nodes taken out of the extracted netlist
+   the gap was 0.81 ns. Fix: every output of the gap path leaves on the
+   stripe away from its own input (0.94 ns), and the delay inverters in
+   circuits/steering.spice go from L = 0.5 to 0.4 um. Over the three corners
+   the gap is now 0.26 to 0.49 ns in the schematic and 0.39 to 0.77 ns on
+   the extracted core.
+
+6.11 Integration capacitor of 2.13 pF after extraction
+   The extraction adds about 7 fF of plate fringe between IN and VFB to each
+   Cint unit, beside the model's 125 fF, so the extracted Cint was 2.13 pF
+   and the quantum 5% high, which left the cap-high corner outside the trim
+   range. Fix: every unit of the array, dummies included, is drawn at
+   7.53 um (118 fF in the model) with the gaps between units kept.
+   benches/steering.sp on the extracted core reads Cint 2.01 pF at tt. The
+   smaller output units and the shorter VFB and VA wiring of 6.8 cost 0.18
+   degree of phase margin: ``signoff run signoff/core.toml`` gives 58.90
+   degrees at ss_cold and 1 pF, 59.20 at tt and 59.66 at ff_hot.
+
+6.12 Well notch and gate vias in the new switch and driver rows
+   Both decks failed the n-well spacing rule under the PMOS switches, where
+   the drawn well ended 5 nm inside the wells that the kit's generator draws
+   around each PMOS. Fix: the drawn wells reach past the generated ones. In
+   the driver rows, a gate via of a narrow device met the metal 1 stripe of
+   a wider neighbour, because the devices stood on their rail and so their
+   gate pads lay at different heights. Fix: the devices of a row align on
+   their gate side.

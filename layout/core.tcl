@@ -122,10 +122,10 @@ proc dummytie {n outer where} {
     r m1 [expr {$xo-$d*0.115}] $ys [expr {$g+$d*$ph}] $yf
     r m1 [expr {$g+$d*$ph}] $ys [expr {$xi-$d*0.115}] $ye
 }
-# one MIM unit of 7.76 x 7.76 at the generator's cell origin
+# one MIM unit of side ::mimside, the bottom plate centred at x y
 proc mim {name x y} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w 7.76; dict set p l 7.76
+    dict set p w $::mimside; dict set p l $::mimside
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$p]
     getcell $g child 0 0 parent [q $x]um [q $y]um
     identify $name
@@ -196,6 +196,203 @@ proc devrow {x y items tracks} {
     if {[info exists runs]} {
         foreach wl $runs { r nwell [lindex $wl 0] [expr {$y-0.8}] [lindex $wl 1] [expr {$y+$::ROWH+0.4}] }
     }
+    return $x
+}
+# Two rows of small devices with a channel between: p devices on a VDD rail
+# at yrail, n devices under a VSS rail above, gates facing the channel and
+# level, so that no gate via meets a taller neighbour's stripe. Each
+# column is {lower upper ?flip?}, a device item {name model w l nf gatenet
+# stripenets} or {} in each; a flipped column has its gate access on the
+# right, otherwise on the left. Supply stripes run straight to their rail and
+# every other pin drops in metal 2 to its net's metal 3 track. Nets share
+# tracks left to right, and where a lower and an upper pin of two nets meet
+# at one x the lower pin's net takes the lower track. reach lists {net x}
+# points that a track must span; fit gives the least tracks and device
+# widths below and above, so that blocks side by side share their rails.
+# With a mirror map (string map pairs) the columns are the left half, and
+# the right half is its mirror image with names and nets mapped, on the
+# same tracks. A net whose image also has pins in the left half crosses
+# the axis, and the two swap tracks there. Sets ::TRK, ::TRX, ::TRKR and
+# ::TRXR (right half), ::NTRACKS, ::AXIS and ::RAIL (both rail heights);
+# returns the right edge, or with count set only the tracks it needs.
+proc cmosblock {x yrail columns reach {fit {0 0 0}} {mirror {}} {count 0}} {
+    set x0 $x
+    set cols {}
+    foreach col $columns {
+        lassign $col lower upper flip
+        lappend cols [list $lower $upper [expr {$flip eq "flip"}] L]
+    }
+    foreach col [lreverse $columns] {
+        if {$mirror eq {}} break
+        lassign $col lower upper flip
+        set image {}
+        foreach d [list $lower $upper] {
+            if {$d eq {}} { lappend image {}; continue }
+            lassign $d name model w l nf gate nets
+            lappend image [list [string map $mirror $name] $model $w $l $nf \
+                [string map $mirror $gate] [lreverse [string map $mirror $nets]]]
+        }
+        lappend cols [list {*}$image [expr {$flip ne "flip"}] R]
+    }
+    # columns across, both devices of a column on its centre
+    set devs {}
+    foreach col $cols {
+        lassign $col lower upper flip side
+        set span 0
+        foreach d [list $lower $upper] {
+            if {$d eq {}} continue
+            lassign $d name model w l nf
+            set span [expr {max($span, $nf*((($nf > 1 && $l < 0.185) ? 0.185 : $l) + 0.29))}]
+        }
+        if {$flip} {
+            set xc [expr {$x + 0.34 + $span/2.0}]
+            set xg [expr {$xc + $span/2.0 + 0.44}]
+            set x [expr {$xg + 0.1}]
+        } else {
+            set xg [expr {$x + 0.1}]
+            set xc [expr {$xg + 0.44 + $span/2.0}]
+            set x [expr {$xc + $span/2.0 + 0.34}]
+        }
+        foreach d [list $lower $upper] row {lower upper} {
+            if {$d ne {}} { lappend devs [list $row $xc $xg $flip $side {*}$d] }
+        }
+        if {$side eq "L"} { set axis $x }
+    }
+    set ::AXIS $axis
+    # pins: gate access and every stripe off the supplies
+    set pins {}
+    foreach d $devs {
+        lassign $d row xc xg flip side name model w l nf gate nets
+        set pitch [expr {(($nf > 1 && $l < 0.185) ? 0.185 : $l) + 0.29}]
+        lappend pins [list $xg $row $gate $side]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $nets $k]
+            if {$net ni {VDD VSS}} { lappend pins [list [expr {$xc + ($k - $nf/2.0)*$pitch}] $row $net $side] }
+        }
+    }
+    # spans of the left half, or of the whole block
+    set left {}
+    foreach p $pins { if {[lindex $p 3] eq "L"} { lappend left $p } }
+    foreach p [concat $left [lmap e $reach {list [lindex $e 1] reach [lindex $e 0] L}]] {
+        lassign $p px row net
+        if {![info exists lo($net)]} { set lo($net) $px; set hi($net) $px }
+        set lo($net) [expr {min($lo($net), $px)}]
+        set hi($net) [expr {max($hi($net), $px)}]
+    }
+    set cross {}
+    if {$mirror ne {}} {
+        foreach n [array names lo] {
+            set image [string map $mirror $n]
+            if {$image eq $n} { error "cmosblock: $n has no mirror image" }
+            if {[info exists lo($image)]} {
+                lappend cross $n
+                set hi($n) [expr {$axis - 0.45}]
+            }
+        }
+    }
+    foreach p $left {
+        lassign $p px row net
+        if {$row ne "lower"} continue
+        foreach q $left {
+            lassign $q qx qrow qnet
+            if {$qrow eq "upper" && $qnet ne $net && abs($qx - $px) < 0.4} { lappend below($qnet) $net }
+        }
+    }
+    # tracks from the lower row up, each filled left to right
+    set order {}
+    foreach n [array names lo] { lappend order [list $lo($n) $n] }
+    set order [lmap e [lsort -real -index 0 $order] {lindex $e 1}]
+    set done {}
+    set ntracks 0
+    while {[llength $done] < [llength $order]} {
+        set placed {}
+        set edge -1e9
+        foreach n $order {
+            if {$n in $done} continue
+            set free 1
+            if {[info exists below($n)]} { foreach m $below($n) { if {$m ni $done} { set free 0 } } }
+            if {$free && $lo($n) > $edge + 1.2} { lappend placed $n; set track($n) $ntracks; set edge $hi($n) }
+        }
+        if {$placed eq {}} { error "cmosblock: track order has a cycle" }
+        lappend done {*}$placed
+        incr ntracks
+    }
+    if {$count} { return $ntracks }
+    lassign $fit mintracks wl wu
+    set ntracks [expr {max($ntracks, $mintracks)}]
+    set ::NTRACKS $ntracks
+    # heights: rails, device edges, tracks
+    foreach d $devs {
+        lassign $d row xc xg flip side name model w
+        if {$row eq "lower"} { set wl [expr {max($wl, $w)}] } else { set wu [expr {max($wu, $w)}] }
+    }
+    set ylow [expr {$yrail + 0.75}]
+    set ytrack [expr {$ylow + $wl + 0.32 + 0.6}]
+    set yhigh [expr {$ytrack + ($ntracks - 1)*0.8 + 0.6 + 0.275 + $wu}]
+    set yrail2 [expr {$yhigh + 0.75}]
+    foreach n [array names lo] {
+        set ::TRK($n) [expr {$ytrack + $track($n)*0.8}]
+        set ::TRX($n) [list $lo($n) $hi($n)]
+        set a [expr {min($lo($n), ($lo($n) + $hi($n))/2.0 - 0.2)}]
+        set b [expr {max($hi($n), ($lo($n) + $hi($n))/2.0 + 0.2)}]
+        hw m3 $::TRK($n) $a $b 0.34
+        if {$mirror eq {}} continue
+        set image [string map $mirror $n]
+        set ::TRKR($image) $::TRK($n)
+        set ::TRXR($image) [list [expr {2*$axis - $hi($n)}] [expr {2*$axis - $lo($n)}]]
+        hw m3 $::TRK($n) [expr {2*$axis - $b}] [expr {2*$axis - $a}] 0.34
+    }
+    # devices, gate bars, supply stripes and pin vias
+    set drops {}
+    foreach d $devs {
+        lassign $d row xc xg flip side name model w l nf gate nets
+        if {$row eq "lower"} {
+            set ym [expr {$ylow + $wl - $w/2.0}]
+            mos $name $model $xc $ym $w $l $nf topc 1 botc 0
+            set ypad [padt $name]
+            set ysupply $yrail
+        } else {
+            set ym [expr {$yhigh - $wu + $w/2.0}]
+            mos $name $model $xc $ym $w $l $nf topc 0 botc 1
+            set ypad [padb $name]
+            set ysupply $yrail2
+        }
+        hw m1 $ypad $xg [gx $name [expr {$flip ? 0 : "end"}]] 0.23
+        v1p $xg $ypad
+        lappend drops [list $xg $ypad $gate $side]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $nets $k]
+            if {$net in {VDD VSS}} {
+                sdrop $name $k $ysupply
+            } else {
+                v1v [sx $name $k] $ym
+                lappend drops [list [sx $name $k] $ym $net $side]
+            }
+        }
+    }
+    foreach p $drops {
+        lassign $p px py net side
+        set ty [expr {$side eq "R" ? $::TRKR($net) : $::TRK($net)}]
+        vw m2 $px $py $ty 0.2
+        v2 $px $ty
+    }
+    # crossing nets swap tracks at the axis, one in metal 4 over the other
+    # in metal 2
+    set xa [expr {$axis - 0.45}]; set xb [expr {$axis + 0.45}]
+    foreach a $cross {
+        set b [string map $mirror $a]
+        if {[string compare $a $b] > 0} continue
+        set ta $::TRK($a); set tb $::TRK($b)
+        v3 $xa $ta; vw m4 $xa $ta $tb 0.4; hw m4 $tb $xa $xb 0.4; v3 $xb $tb
+        v2 $xa $tb; vw m2 $xa $tb $ta 0.2; hw m2 $ta $xa $xb 0.2; v2 $xb $ta
+    }
+    # rails, taps and the well of the lower row
+    set xl [expr {$x0 - 0.2}]
+    set xr [expr {$x - 0.1}]
+    rail n $yrail $xl $xr
+    rail p $yrail2 $xl $xr
+    r nwell [expr {$xl - 0.4}] [expr {$yrail - 0.5}] [expr {$xr + 0.4}] [expr {$ylow + $wl + 0.55}]
+    set ::RAIL [list $yrail $yrail2]
     return $x
 }
 load core -silent
@@ -494,9 +691,14 @@ set dacright [expr {$dacx1 + 0.5}]
 foreach k {4 3 2 1 0} { hw m3 $TRK(O$k) [lindex $TRX(O$k) 1] $dacright 0.34 }
 
 # ---- MIM array: 8 x 6 units, the outer ring dummies ----
-# Unit: bottom plate m3 x -4.81..4.81, y -4.08..4.08; top plate pad m4
-# x -4.415..2.955, y -3.685..3.685; bottom contact strip m4 x 4.31..4.79.
-set cpx 11.62; set cpy 10.16
+# Unit of side a about its bottom plate's centre, with h = a/2: bottom
+# plate m3 x +-(h+0.93), y +-(h+0.2); top plate pad m4 x -(h+0.535) to
+# h-0.925, y +-(h-0.195); bottom contact strip m4 x h+0.43 to h+0.91.
+# Units of 7.53 um, as in the schematic: 118 fF in the model, and about
+# 125 fF with the plate fringe that the extraction adds.
+set mimside 7.53
+set ha [expr {$mimside/2.0}]
+set cpx [expr {$mimside + 3.86}]; set cpy [expr {$mimside + 2.4}]
 set cax 0.0; set cay -58.5
 set ychan -26.6
 proc cu {c r} { list [expr {$::cax + ($c-3.5)*$::cpx}] [expr {$::cay + (2.5-$r)*$::cpy}] }
@@ -519,7 +721,7 @@ for {set c 0} {$c < 8} {incr c} {
         mim cap_${c}_$r $x $y
         if {[role $c $r] eq "dummy"} {
             # top plate tied to its own bottom contact
-            r m4 [expr {$x+2.5}] [expr {$y-3.0}] [expr {$x+4.6}] [expr {$y+3.0}]
+            r m4 [expr {$x+$ha-1.38}] [expr {$y-3.0}] [expr {$x+$ha+0.72}] [expr {$y+3.0}]
         }
     }
 }
@@ -531,13 +733,13 @@ for {set c 0} {$c < 8} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
         lassign [cu $c $r] x y
         if {$c < 7 && [bnet $c $r] eq [bnet [expr {$c+1}] $r]} {
-            r m3 [expr {$x+4.7}] [expr {$y-2.0}] [expr {$x+$::cpx-4.7}] [expr {$y+2.0}]
+            r m3 [expr {$x+$::ha+0.82}] [expr {$y-2.0}] [expr {$x+$::cpx-$::ha-0.82}] [expr {$y+2.0}]
         }
         if {$r < 5 && [bnet $c $r] eq [bnet $c [expr {$r+1}]]} {
-            r m3 [expr {$x-3.0}] [expr {$y-$::cpy+4.0}] [expr {$x+3.0}] [expr {$y-4.0}]
+            r m3 [expr {$x-3.0}] [expr {$y-$::cpy+$::ha+0.12}] [expr {$x+3.0}] [expr {$y-$::ha-0.12}]
         }
         if {$r < 5 && [tnet $c $r] eq [tnet $c [expr {$r+1}]] && [role $c $r] ne "dummy"} {
-            r m4 [expr {$x-3.0}] [expr {$y-$::cpy+3.6}] [expr {$x+1.5}] [expr {$y-3.6}]
+            r m4 [expr {$x-3.0}] [expr {$y-$::cpy+$::ha-0.28}] [expr {$x+1.5}] [expr {$y-$::ha+0.28}]
         }
     }
 }
@@ -559,13 +761,13 @@ foreach {r d} {1 1 4 -1} {
     r m4 [expr {$x+1.6}] [expr {$y+$d*3.0}] [expr {$x+2.6}] [expr {$yg-$d*0.4}]
     r m4 [expr {$x+1.6}] [expr {$yg-0.4}] [expr {$xout+0.4}] [expr {$yg+0.4}]
     lassign [cu 4 $r] x y
-    r m4 $xout [expr {$y-0.5}] [expr {$x-4.3}] [expr {$y+0.5}]
+    r m4 $xout [expr {$y-0.5}] [expr {$x-$ha-0.42}] [expr {$y+0.5}]
 }
 vw m4 $xout [expr {[lindex [cu 3 4] 1]-$cpy/2.0}] $ychan 0.8
 # TOP: channel between columns 2 and 3 from unit (3,2), and a metal 5
 # bridge over the OUT channel to unit (4,3)
 set xtop [expr {[lindex [cu 2 0] 0] + $cpx/2.0 + 0.27}]
-lassign [cu 3 2] x y; r m4 [expr {$xtop-0.4}] [expr {$y-0.5}] [expr {$x-4.3}] [expr {$y+0.5}]
+lassign [cu 3 2] x y; r m4 [expr {$xtop-0.4}] [expr {$y-0.5}] [expr {$x-$ha-0.42}] [expr {$y+0.5}]
 vw m4 $xtop $y $ychan 0.8
 r m4 [expr {$x+1.6}] $cay [expr {$x+2.6}] [expr {$y-3.0}]
 v4 [expr {$x+2.1}] $cay
@@ -574,134 +776,231 @@ r m4 [expr {$x-2.6}] $cay [expr {$x-1.6}] [expr {$y+3.0}]
 v4 [expr {$x-2.1}] $cay
 hw m5 $cay [expr {[lindex [cu 3 2] 0]+2.1}] [expr {$x-2.1}] 1.6
 # BOT: metal 2 under the contact strips, from unit (4,3) to unit (3,2)
-set xinjection [expr {[lindex [cu 3 2] 0] + 4.55}]
+set xinjection [expr {[lindex [cu 3 2] 0] + $ha + 0.67}]
 lassign [cu 4 3] x y
-v2 [expr {$x+4.55}] $y
-hw m2 $y $xinjection [expr {$x+4.55}] 0.3
+v2 [expr {$x+$ha+0.67}] $y
+hw m2 $y $xinjection [expr {$x+$ha+0.67}] 0.3
 vw m2 $xinjection $y [lindex [cu 3 2] 1] 0.3
 
 # ---- steering and reset switches with their drivers ----
-# One row: n devices, then p devices. The summing-node switches of the
-# steering (with their dummies) and of the reset sit mirrored about a tap.
-set ROWH 4.0
+# Steering switches in a row of two mirror halves about the BOT riser, the
+# reference side left and the summing side right. From the axis out: the
+# NMOS switch and the PMOS dummy on one gate line, a well tap, the PMOS
+# switch and the NMOS dummy on the other. Mirror halves give the antiphase
+# gate lines of each side the same coupling to BOT, so what one side's
+# lines leave on BOT the other side's take back. BOT stripes run down to a
+# strap; the other stripes rise in metal 2 to their side's VREF or IN
+# strap, and the gate lines come down in metal 4 from the driver above.
 set nl sky130_fd_pr__nfet_01v8_lvt
 set pl sky130_fd_pr__pfet_01v8_lvt
 set n1 sky130_fd_pr__nfet_01v8
 set p1 sky130_fd_pr__pfet_01v8
-set items [list {swT0 tap p} \
-  [list stNin $n1 0.42 0.15 1 STEER {steer_b VSS}] \
-  [list stNsa $n1 0.42 0.15 1 steer_b {sum_enable VSS}] \
-  [list stNsb $n1 0.42 0.15 1 ref_delayed {sum_enable VSS}] \
-  [list stNsgp $n1 1 0.15 1 sum_enable {sum_pgate VSS}] \
-  [list stNsgn $n1 1 0.15 1 sum_pgate {sum_ngate VSS}] \
-  [list stNsda $n1 0.42 0.5 1 sum_ngate {sum_delay_mid VSS}] \
-  [list stNsdb $n1 0.42 0.5 1 sum_delay_mid {sum_delayed VSS}] \
-  {swT1 tap p} \
-  [list stNra $n1 0.42 0.15 1 STEER {ref_enable VSS}] \
-  [list stNrb $n1 0.42 0.15 1 sum_delayed {ref_enable VSS}] \
-  [list stNrgp $n1 1 0.15 1 ref_enable {ref_pgate VSS}] \
-  [list stNrgn $n1 1 0.15 1 ref_pgate {ref_ngate VSS}] \
-  [list stNrda $n1 0.42 0.5 1 ref_ngate {ref_delay_mid VSS}] \
-  [list stNrdb $n1 0.42 0.5 1 ref_delay_mid {ref_delayed VSS}] \
-  {swT2 tap p} \
-  [list stNref $nl 1 0.15 1 ref_ngate {VREF BOT}] \
-  [list stNrefd $nl 0.5 0.15 1 ref_pgate {BOT BOT}] \
-  [list stNsumd $nl 0.5 0.15 1 sum_pgate {BOT BOT}] \
-  [list stNsum $nl 1 0.15 1 sum_ngate {BOT IN}] \
-  {swT3 tap p} \
-  [list rsNsum $nl 1 0.15 1 reset_buffered {IN middle}] \
-  [list rsNout $nl 1 0.15 1 reset_buffered {middle FB}] \
-  [list rsNhold $nl 0.42 0.15 1 reset_b {middle VREF}] \
-  [list rsNa $n1 0.42 0.15 1 RESET {reset_b VSS}] \
-  [list rsNb $n1 0.42 0.15 1 reset_b {reset_buffered VSS}] \
-  {swT4 tap p} \
-  {swT5 tap n} \
-  [list rsPb $p1 0.84 0.15 1 reset_b {reset_buffered VDD}] \
-  [list rsPa $p1 0.84 0.15 1 RESET {reset_b VDD}] \
-  [list rsPhold $pl 1 0.35 1 reset_buffered {middle VREF}] \
-  [list rsPout $pl 3 0.35 2 reset_b {FB middle FB}] \
-  [list rsPsum $pl 3 0.35 2 reset_b {IN middle IN}] \
-  {swT6 tap n} \
-  [list stPsum $pl 4 0.35 4 sum_pgate {BOT IN BOT IN BOT}] \
-  [list stPsumd $pl 4 0.35 2 sum_ngate {BOT BOT BOT}] \
-  [list stPrefd $pl 4 0.35 2 ref_ngate {BOT BOT BOT}] \
-  [list stPref $pl 4 0.35 4 ref_pgate {BOT VREF BOT VREF BOT}] \
-  {swT7 tap n} \
-  [list stPin $p1 0.84 0.15 1 STEER {steer_b VDD}] \
-  [list stPsa $p1 1.68 0.15 1 steer_b {sum_nor_stack VDD}] \
-  [list stPsb $p1 1.68 0.15 1 ref_delayed {sum_enable sum_nor_stack}] \
-  [list stPsgp $p1 2 0.15 1 sum_enable {sum_pgate VDD}] \
-  [list stPsgn $p1 2 0.15 1 sum_pgate {sum_ngate VDD}] \
-  [list stPsda $p1 0.84 0.5 1 sum_ngate {sum_delay_mid VDD}] \
-  [list stPsdb $p1 0.84 0.5 1 sum_delay_mid {sum_delayed VDD}] \
-  {swT8 tap n} \
-  [list stPra $p1 1.68 0.15 1 STEER {ref_nor_stack VDD}] \
-  [list stPrb $p1 1.68 0.15 1 sum_delayed {ref_enable ref_nor_stack}] \
-  [list stPrgp $p1 2 0.15 1 ref_enable {ref_pgate VDD}] \
-  [list stPrgn $p1 2 0.15 1 ref_pgate {ref_ngate VDD}] \
-  [list stPrda $p1 0.84 0.5 1 ref_ngate {ref_delay_mid VDD}] \
-  [list stPrdb $p1 0.84 0.5 1 ref_delay_mid {ref_delayed VDD}] \
-  {swT9 tap n} ]
-set swtracks {IN BOT VREF FB STEER RESET VSS VDD steer_b sum_enable ref_enable
-    sum_nor_stack ref_nor_stack sum_pgate sum_ngate ref_pgate ref_ngate
-    sum_delay_mid ref_delay_mid sum_delayed ref_delayed reset_b reset_buffered middle}
-set swy -5.6
-set swx1 [devrow -36.0 $swy $items $swtracks]
+set xaxis -3.5
+set ysw -18.8
+set ybotstrap -23.4
+set yvsslow -24.2
+set yside -17.5
+set ybar [expr {$ysw + 0.2975}]
+set xbot {}
+foreach {s side} {-1 ref 1 sum} {
+    # x of each part, out from the axis
+    foreach {k d} {nsw 0.6 pdummy 2.4 tap 3.6 psw 5.45 ndummy 7.85} { set X($k) [expr {$xaxis + $s*$d}] }
+    mos st${side}Nsw $nl $X(nsw) [expr {$ysw - 0.5}] 1 0.15 1 topc 1 botc 0
+    mos st${side}Pdummy $pl $X(pdummy) [expr {$ysw - 2.0}] 4 0.35 2 topc 1 botc 0
+    mos st${side}Psw $pl $X(psw) [expr {$ysw - 2.0}] 4 0.35 4 topc 1 botc 0
+    mos st${side}Ndummy $nl $X(ndummy) [expr {$ysw - 0.25}] 0.5 0.15 1 topc 1 botc 0
+    # BOT stripes, the NMOS switch's inner one
+    set inner [expr {$s > 0 ? 0 : 1}]
+    set botstripes [list [list st${side}Nsw $inner]]
+    foreach k {0 1 2} { lappend botstripes [list st${side}Pdummy $k] }
+    foreach k {0 2 4} { lappend botstripes [list st${side}Psw $k] }
+    foreach k {0 1} { lappend botstripes [list st${side}Ndummy $k] }
+    foreach b $botstripes { lassign $b n k; sdrop $n $k $ybotstrap; lappend xbot [sx $n $k] }
+    # side stripes up to the side strap
+    set sidestripes [list [list st${side}Nsw [expr {1-$inner}]] [list st${side}Psw 1] [list st${side}Psw 3]]
+    set xs {}
+    foreach b $sidestripes {
+        lassign $b n k
+        v1v [sx $n $k] [expr {$ysw - 0.3}]
+        vw m2 [sx $n $k] [expr {$ysw - 0.3}] $yside 0.2
+        lappend xs [sx $n $k]
+    }
+    set XSIDE($side) [lsort -real $xs]
+    # gate lines: ngate over the NMOS switch and PMOS dummy, pgate over the
+    # PMOS switch and NMOS dummy
+    r m1 [expr {$X(nsw) - $s*0.145}] [expr {$ysw + 0.16}] [expr {$X(pdummy) + $s*0.475}] [expr {$ysw + 0.435}]
+    r m1 [expr {$X(psw) - $s*1.115}] [expr {$ysw + 0.16}] [expr {$X(ndummy) + $s*0.145}] [expr {$ysw + 0.435}]
+    set XGATE(${side}_ngate) $X(pdummy)
+    set XGATE(${side}_pgate) [expr {$xaxis + $s*7.0}]
+    # well with its tap column up to the driver's VDD rail
+    r nwell [expr {$X(pdummy) - $s*0.965}] [expr {$ysw - 4.45}] [expr {$X(psw) + $s*1.605}] [expr {$ysw + 0.55}]
+    tap n [expr {$X(tap) - 0.085}] [expr {$ysw - 3.8}] [expr {$X(tap) + 0.085}] [expr {$ysw - 0.2}]
+}
+set xbot [lsort -real $xbot]
+hw m1 $ybotstrap [lindex $xbot 0] [lindex $xbot end] 0.3
+rail p $yvsslow [expr {[lindex $xbot 0] - 1.0}] [expr {[lindex $xbot end] + 1.0}]
+hw m2 $yside [lindex $XSIDE(ref) 0] [lindex $XSIDE(ref) end] 0.3
+hw m2 $yside [lindex $XSIDE(sum) 0] [lindex $XSIDE(sum) end] 0.3
 
-# IN: metal 5 from the integration units up to the pair's gate bridge
+# Steering driver above the switches: the reference half, mirrored for the
+# summing half, holds the gate inverters, the NOR and the other side's gap
+# delay, so that the nets of the gap run between neighbours and only the
+# strongly driven ngate lines cross the axis. Mirror halves load both sides
+# alike. Signals run out from the axis, each output on the stripe far from
+# its own input, so that no gap node couples to the node that drives it.
+# STEER and steer_b run over the VSS rail to the input inverter at the
+# reset block, away from the gate lines.
+set halfdriver [list \
+  [list [list refPgn $p1 2 0.15 1 ref_pgate {ref_ngate VDD}] [list refNgn $n1 1 0.15 1 ref_pgate {ref_ngate VSS}] flip] \
+  [list [list refPgp $p1 2 0.15 1 ref_enable {ref_pgate VDD}] [list refNgp $n1 1 0.15 1 ref_enable {ref_pgate VSS}] flip] \
+  [list [list refPnora $p1 1.68 0.15 1 STEER:nor {VDD ref_nor_stack}] [list refNnora $n1 0.42 0.15 1 STEER:nor {ref_enable VSS}] flip] \
+  [list [list refPnorb $p1 1.68 0.15 1 sum_delayed {ref_enable ref_nor_stack}] [list refNnorb $n1 0.42 0.15 1 sum_delayed {ref_enable VSS}] flip] \
+  [list [list sumPdb $p1 0.84 0.4 1 sum_delay_mid {sum_delayed VDD}] [list sumNdb $n1 0.42 0.4 1 sum_delay_mid {sum_delayed VSS}] flip] \
+  [list [list sumPda $p1 0.84 0.4 1 sum_ngate {sum_delay_mid VDD}] [list sumNda $n1 0.42 0.4 1 sum_ngate {sum_delay_mid VSS}] flip] \
+  [list {} {} flip] ]
+set width 0
+foreach col $halfdriver {
+    set span 0
+    if {[lindex $col 0] ne {}} {
+        lassign [lindex $col 0] name model w l nf
+        set span [expr {$nf*((($nf > 1 && $l < 0.185) ? 0.185 : $l) + 0.29)}]
+    }
+    set width [expr {$width + 0.88 + $span}]
+}
+# Reset T-switch and its driver, after the steering's input inverter, in a
+# block on the same rails right of the steering. Switches without a partner
+# of the same gate and stripes take a column of their own.
 set xin [expr {[lindex [cu 5 4] 0] - 0.73}]
+set xfeedback [expr {[lindex [cu 5 0] 0] + 1.5}]
+# VREF comes down over the hold switches
+set xresetvref 14.2
+set reset [list \
+  [list [list stPin $p1 0.84 0.15 1 STEER:inverter {VDD steer_b:inverter}] [list stNin $n1 0.42 0.15 1 STEER:inverter {VSS steer_b:inverter}]] \
+  [list [list rsPa $p1 0.84 0.15 1 RESET {VDD reset_b}] [list rsNa $n1 0.42 0.15 1 RESET {VSS reset_b}]] \
+  [list [list rsPb $p1 0.84 0.15 1 reset_b {VDD reset_buffered}] [list rsNb $n1 0.42 0.15 1 reset_b {VSS reset_buffered}]] \
+  [list [list rsPsum $pl 3 0.35 2 reset_b {IN middle IN}] {}] \
+  [list {} [list rsNsum $nl 1 0.15 1 reset_buffered {IN middle}]] \
+  [list [list rsPhold $pl 1 0.35 1 reset_buffered {VREF middle}] [list rsNhold $nl 0.42 0.15 1 reset_b {VREF middle}]] \
+  [list [list rsPout $pl 3 0.35 2 reset_b {FB middle FB}] {}] \
+  [list {} [list rsNout $nl 1 0.15 1 reset_buffered {middle FB}]] ]
+# both blocks on the rails of the one that needs more tracks, VA down the
+# lane between them
+set ydriver [expr {$yside + 1.1}]
+set xdriver [expr {$xaxis - $width}]
+set xoutlane [expr {$xaxis + $width + 1.0}]
+set xreset [expr {$xaxis + $width + 2.0}]
+set steerreach [list [list ref_ngate $XGATE(ref_ngate)] [list ref_pgate $XGATE(ref_pgate)]]
+set resetreach [list [list IN $xin] [list FB $xfeedback] [list VREF $xresetvref]]
+set mirror {ref sum sum ref STEER steer_b}
+set ntracks [expr {max([cmosblock $xdriver $ydriver $halfdriver $steerreach {0 0 0} $mirror 1], \
+    [cmosblock $xreset $ydriver $reset $resetreach {0 0 0} {} 1])}]
+set xdriver1 [cmosblock $xdriver $ydriver $halfdriver $steerreach [list $ntracks 3 1] $mirror]
+if {abs($AXIS - $xaxis) > 0.001} { error "driver axis $AXIS off the switch axis $xaxis" }
+set steerrails $RAIL
+cmosblock $xreset $ydriver $reset $resetreach [list $ntracks 3 1]
+if {$RAIL ne $steerrails} { error "reset and steering rails differ: $RAIL $steerrails" }
+lassign $RAIL ylowrail yhighrail
+# one well across the lane
+r nwell $xdriver1 [expr {$ylowrail - 0.5}] $xreset [expr {$ylowrail + 4.3}]
+hw m1 $ylowrail $xdriver1 $xreset 0.5
+hw m1 $yhighrail $xdriver1 $xreset 0.5
+# gate lines down to the switch row
+foreach n {ref_ngate ref_pgate sum_ngate sum_pgate} {
+    set x $XGATE($n)
+    set y [expr {[string match ref* $n] ? $TRK($n) : $TRKR($n)}]
+    v3 $x $y
+    vw m4 $x $y $ybar 0.4
+    v1p $x $ybar; v23 $x $ybar
+}
+# switch-row well taps to the VDD rail
+foreach s {-1 1} {
+    set x [expr {$xaxis + $s*3.6}]
+    vw m1 $x [expr {$ysw - 3.8}] $ydriver 0.23
+}
+
+# STEER and steer_b in metal 1 over the VSS rail, which screens them from
+# the channel
+set ysteer [expr {$yhighrail + 0.8}]
+set ysteerb [expr {$yhighrail + 1.3}]
+foreach {n y} [list STEER:nor $ysteer STEER:inverter $ysteer steer_b:inverter $ysteerb] {
+    set x [lindex $TRX($n) 0]
+    v3 $x $TRK($n); vw m4 $x $TRK($n) $y 0.4; v123 $x $y
+}
+set x [lindex $TRXR(steer_b:nor) 0]
+v3 $x $TRKR(steer_b:nor); vw m4 $x $TRKR(steer_b:nor) $ysteerb 0.4; v123 $x $ysteerb
+hw m1 $ysteer [lindex $TRX(STEER:nor) 0] [lindex $TRX(STEER:inverter) 0] 0.3
+hw m1 $ysteerb $x [lindex $TRX(steer_b:inverter) 0] 0.3
+
+# IN: metal 5 from the integration units up to the pair's gate bridge,
+# taking the steering strap and the reset track on the way
 set yin4 [lindex [cu 5 4] 1]
-hw m3 $TRK(IN) [lindex $TRX(IN) 1] $xin 0.34
-v3 $xin $TRK(IN); v4 $xin $TRK(IN)
 vw m5 $xin $yin4 0.9 1.6
 hw m5 0.9 0.0 $xin 1.6
 v23 0.0 $yb; v4 0.0 $yb
-# VREF: metal 4 from the pair's gate bridge to the switch row
+hw m2 $yside [lindex $XSIDE(sum) end] $xin 0.3
+v23 $xin $yside; v4 $xin $yside
+v3 $xin $TRK(IN); v4 $xin $TRK(IN)
+# VREF: metal 4 from the pair's gate bridge to a metal 3 line over the
+# drivers, metal 4 down to the reference strap and the reset track
+set yvref [expr {$yhighrail + 2.3}]
+set xvref [expr {[lindex $XSIDE(ref) 0] - 3.5}]
 v23 -2.0 $ya
-vw m4 -2.0 $ya $TRK(VREF) 0.4
-hw m3 $TRK(VREF) -2.0 [lindex $TRX(VREF) 0] 0.34
-v3 -2.0 $TRK(VREF)
-# OUT: from the amplifier down to the output units' channel
+vw m4 -2.0 $ya $yvref 0.4
+v3 -2.0 $yvref
+hw m3 $yvref $xvref $xresetvref 0.34
+v3 $xvref $yvref
+vw m4 $xvref $yvref $yside 0.4
+v23 $xvref $yside
+hw m2 $yside $xvref [lindex $XSIDE(ref) 0] 0.3
+v3 $xresetvref $yvref
+vw m4 $xresetvref $yvref $TRK(VREF) 0.4
+v3 $xresetvref $TRK(VREF)
+# OUT: from the amplifier down the lane to the output units' channel
+set youtjog -2.0
 v3 7.0 71.6
-vw m4 7.0 71.6 $ychan 0.4
-hw m4 $ychan $xout 7.0 0.8
-# BOT and FB: metal 2 under the array, metal 4 up to the switch row
+vw m4 7.0 71.6 $youtjog 0.4
+hw m4 $youtjog $xoutlane 7.0 0.4
+vw m4 $xoutlane $youtjog $ychan 0.4
+hw m4 $ychan $xout $xoutlane 0.8
+# BOT: metal 2 under its own units and the column above them to the strap
 set ytop -26.3
-set xfeedback [expr {[lindex [cu 2 0] 0] + 1.5}]
-foreach {net x y} [list BOT $xinjection [lindex [cu 3 2] 1] FB $xfeedback [expr {$cay+$cpy}]] {
-    v2 $x $y
-    vw m2 $x $y $ytop 0.3
-    v23 $x $ytop
-    vw m4 $x $ytop $TRK($net) 0.4
-    lassign $TRX($net) a b
-    hw m3 $TRK($net) [expr {min($a,$x)}] [expr {max($b,$x)}] 0.34
-    v3 $x $TRK($net)
-}
-# VSS spine left of the array: bottom rail, switch row, capacitor ring
+lassign [cu 3 2] x y
+v2 $xinjection $y
+hw m2 $y $xaxis $xinjection 0.3
+vw m2 $xaxis $y $ybotstrap 0.3
+v1p $xaxis $ybotstrap
+# FB: metal 2 under the array, metal 4 up to the reset track
+set yfeedback [expr {$cay + $cpy}]
+v2 $xfeedback $yfeedback
+vw m2 $xfeedback $yfeedback $ytop 0.3
+v23 $xfeedback $ytop
+vw m4 $xfeedback $ytop $TRK(FB) 0.4
+v3 $xfeedback $TRK(FB)
+# VSS spine left of the array: bottom rail, switch rails, capacitor ring
 set xleftvss -48.0
 hw m1 -0.4 -23.0 $xleftvss 0.5
 v123 $xleftvss -0.4
-hw m3 $TRK(VSS) $xleftvss [lindex $TRX(VSS) 0] 0.34
-v3 $xleftvss $TRK(VSS)
+foreach y [list $yvsslow $yhighrail] {
+    hw m1 $y $xleftvss $xdriver 0.5
+    v123 $xleftvss $y
+}
 lassign [cu 0 3] x y
 hw m3 $y $xleftvss [expr {$x-4.0}] 0.6
 v3 $xleftvss $y
 vw m4 $xleftvss $y -0.4 0.6
-# VDD spine beside it: top rail and switch row
+# VDD spine beside it: top rail and driver rail
 set xleftvdd -50.0
 hw m1 $yrail -16.0 $xleftvdd 0.5
 v123 $xleftvdd $yrail
-hw m3 $TRK(VDD) $xleftvdd [lindex $TRX(VDD) 0] 0.34
-v3 $xleftvdd $TRK(VDD)
-vw m4 $xleftvdd $TRK(VDD) $yrail 0.6
-# control inputs, labelled at the left end
-foreach n {STEER RESET} { hw m3 $TRK($n) -40.0 [lindex $TRX($n) 0] 0.34 }
+hw m1 $ylowrail $xleftvdd $xdriver 0.5
+v123 $xleftvdd $ylowrail
+vw m4 $xleftvdd $ylowrail $yrail 0.6
 
 # ---- ports, labelled on metal ----
 hw m2 $yvbp -25.0 [gx foldA0 0] 0.3
 hw m2 $yvbpc -25.0 [gx cascL 0] 0.3
 pin IN m5 $xin -20.0
-pin VA m4 7.0 -20.0
+pin VA m4 $xoutlane -20.0
 pin VFB m4 $xfeedback -20.0
 pin VREF m4 -2.0 20.0
 pin VBN m2 25.0 $yvbn
@@ -709,8 +1008,8 @@ pin VBNC m2 [expr {[sx casP 0]-0.7}] $yvbnc
 pin VBP m2 -24.8 $yvbp
 pin VBPC m2 -24.8 $yvbpc
 pin TOP m4 $xtop $ychan
-pin STEER m3 -39.8 $TRK(STEER)
-pin RESET m3 -39.8 $TRK(RESET)
+pin STEER m1 [expr {[lindex $TRX(STEER:nor) 0]+0.4}] $ysteer
+pin RESET m3 [expr {[lindex $TRX(RESET) 0]+0.2}] $TRK(RESET)
 foreach k {4 3 2 1 0} { pin O$k m3 [expr {$dacright-0.2}] $TRK(O$k) }
 pin VDD m1 0.0 $yrail
 pin VSS m1 0.0 -0.4
