@@ -30,6 +30,7 @@ ff_hot_passives_high  ff       1.98 V  85 C         high
 ``crossings/blocks.toml`` holds the crossings, the cells of
 ``signoff/channel.toml`` and the seven block benches. After ``make all``,
 which builds the core's layout, ``make crossings`` runs the command below.
+The figures below are from that run on the core drawn at commit a176101.
 It keeps its summary in ``build/crossings.log`` and each run's deck and log,
 with every figure the bench prints, in
 ``build/crossings/spec/BENCH/CROSSING``.
@@ -115,21 +116,21 @@ drive with Cinj and reads the charge of each count from VA.
 ======================  ==========  =================  ====================  ====================
 Figure                  Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
 ======================  ==========  =================  ====================  ====================
-ron_cinj_ns             <= 1        0.390              0.622                 0.339
-tau_sum_ns                          0.390              0.622                 0.339
-tau_ref_ns                          0.363              0.589                 0.318
-gap_to_sum_ns           0.2 to 1    2.41 *             3.48 *                1.63 *
-gap_to_ref_ns           0.2 to 1    2.37 *             3.41 *                1.61 *
-injection_fc            +-0.2       -1.03 *            -1.17 *               -1.12 *
-cint_pf                             2.135              1.868                 2.415
-cb_ff                               388                350                   415
-vsum_offset_mv                      -1.00              -0.71                 -0.98
-offset_term_fc                      -0.39              -0.25                 -0.41
-extra_charge_fc                     -1.42              -1.41                 -1.52
-extra_charge_repeat_fc              -0.010             -0.005                -0.007
-q_plus_fc                           209.4              182.6                 238.4
-q_minus_fc                          212.2              185.4                 241.1
-asymmetry_pct                       -1.30              -1.51                 -1.16
+ron_cinj_ns             <= 1        0.364              0.577                 0.318
+tau_sum_ns                          0.364              0.577                 0.318
+tau_ref_ns                          0.341              0.546                 0.296
+gap_to_sum_ns           0.2 to 1    0.56               0.77                  0.39
+gap_to_ref_ns           0.2 to 1    0.56               0.77                  0.39
+injection_fc            +-0.2       -0.04              -0.02                 -0.05
+cint_pf                             2.015              1.761                 2.280
+cb_ff                               359                325                   387
+vsum_offset_mv                      -1.00              -0.70                 -0.98
+offset_term_fc                      -0.36              -0.23                 -0.38
+extra_charge_fc                     -0.40              -0.25                 -0.43
+extra_charge_repeat_fc              -0.001             0.002                -0.002
+q_plus_fc                           198.2              173.1                 225.5
+q_minus_fc                          198.8              173.6                 226.1
+asymmetry_pct                       -0.33              -0.25                 -0.23
 ======================  ==========  =================  ====================  ====================
 
 3.4 Reset switch
@@ -158,10 +159,10 @@ input over one evaluation.
 ====================  ==========  =================  ====================  ====================
 Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
 ====================  ==========  =================  ====================  ====================
-decision_ns           <= 2        0.733              1.097                 0.580
-overdrive_mv                      5.00               4.98                  4.98
-offset_mv                         -1.85              -0.77                 -1.32
-kickback_fc                       4.34               3.66                  4.34
+decision_ns           <= 2        0.728              1.088                 0.579
+overdrive_mv                      4.98               4.99                  4.99
+offset_mv                         -2.20              -1.13                 -1.19
+kickback_fc                       4.40               3.71                  4.39
 ====================  ==========  =================  ====================  ====================
 
 3.6 Pulse driver
@@ -176,18 +177,18 @@ worst code.
 ====================  ==========  =================  ====================  ====================
 Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
 ====================  ==========  =================  ====================  ====================
-rise_tau_ns_code0     <= 1.5      0.730              1.013                 0.777
-rise_tau_ns_code29    <= 1.5      2.441 *            2.198 *               2.598 *
-rise_tau_ns_code32    <= 1.5      2.443 *            2.201 *               2.603 *
-rise_tau_ns_code63    <= 1.5      0.666              0.786                 0.705
-rise_tau_ns           <= 1.5      2.443 *            2.201 *               2.603 *
-fall_tau_ns_code0     <= 0.5      0.372              0.572 *               0.332
-fall_tau_ns_code29    <= 0.5      0.370              0.574 *               0.330
-fall_tau_ns_code32    <= 0.5      0.370              0.574 *               0.330
-fall_tau_ns_code63    <= 0.5      0.372              0.578 *               0.332
-fall_tau_ns           <= 0.5      0.372              0.578 *               0.332
-rise_left_15ns_pct                0.071              0.042                 0.134
-fall_left_5ns_pct                 0.00016            0.0091                0.00042
+rise_tau_ns_code0     <= 1.5      0.696              0.964                 0.742
+rise_tau_ns_code29    <= 1.5      2.408 *            2.163 *               2.556 *
+rise_tau_ns_code32    <= 1.5      2.411 *            2.166 *               2.561 *
+rise_tau_ns_code63    <= 1.5      0.637              0.743                 0.674
+rise_tau_ns           <= 1.5      2.411 *            2.166 *               2.561 *
+fall_tau_ns_code0     <= 0.5      0.349              0.534 *               0.312
+fall_tau_ns_code29    <= 0.5      0.347              0.535 *               0.310
+fall_tau_ns_code32    <= 0.5      0.347              0.535 *               0.310
+fall_tau_ns_code63    <= 0.5      0.349              0.538 *               0.312
+fall_tau_ns           <= 0.5      0.349              0.538 *               0.312
+rise_left_15ns_pct                0.062              0.036                 0.115
+fall_left_5ns_pct                 0.00016            0.0052                0.00042
 ====================  ==========  =================  ====================  ====================
 
 3.7 Trim string
@@ -206,10 +207,10 @@ Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_ho
 string_current_ua     <= 50       38.4               45.2                  34.0
 tap_resistance_kohm   <= 3        2.80               2.83                  3.04 *
 tap_resistance_code               30                 27                    30
-tap_capacitance_pf    <= 0.5      0.713 *            0.632 *               0.747 *
-tap_capacitance_code              35                 37                    35
-tap_tau_ns                        1.99               1.76                  2.26
-tap_tau_code                      32                 31                    32
+tap_capacitance_pf    <= 0.5      0.696 *            0.616 *               0.729 *
+tap_capacitance_code              35                 37                    36
+tap_tau_ns                        1.94               1.71                  2.20
+tap_tau_code                      32                 32                    32
 ====================  ==========  =================  ====================  ====================
 
 4. Budgets missed
@@ -225,25 +226,23 @@ Amplifier             gain 46.5 dB at VA = 1.20 V and 53.8 dB at    ff_hot_low_s
                       1.10 V; 55.1 dB at 1.20 V                     ss_cold_passives_low
 Offset trim           span 3.00 and 2.82 mV below and above the     ss_cold_passives_low
                       centre, step 0.188 mV
-Steering              gap 1.6 to 3.5 ns, net injection -1.03 to     all three
-                      -1.17 fC a count
-Pulse driver          rise tail 2.20 to 2.60 ns at mid codes        all three
-Pulse driver          fall tail 0.578 ns                            ss_cold_passives_low
-Trim string           capacitance 0.63 to 0.75 pF                   all three
+Pulse driver          rise tail 2.17 to 2.56 ns at mid codes        all three
+Pulse driver          fall tail 0.538 ns                            ss_cold_passives_low
+Trim string           capacitance 0.62 to 0.73 pF                   all three
 Trim string           resistance 3.04 kohm                          ff_hot_passives_high
 ====================  ============================================  ==================================
 
 The amplifier's gain at the top of its output range is lower at
 ff_hot_low_supply than at any sign-off corner. At 1.62 V and VA = 1.20 V
 the folding source and its cascode are left too little headroom
-(``ota_gain_at_top``, failure note 2.6). The offset
-trim's span is shortest at ss_cold_passives_low, where its unit current is
-smallest against the amplifier's gm (note 2.7). The steering misses come
-from the extracted core and are the same at the sign-off corners (note
-4.8). The rise tail is longest at ff_hot_passives_high, where the
+(``ota_gain_at_top``, failure note 2.6). The offset trim's span is shortest
+at ss_cold_passives_low, where its unit current is smallest against the
+amplifier's gm (note 2.7). The steering, whose first drawn driver missed
+its gap and charge at every crossing (note 6.8), now meets them at all
+three. The rise tail is longest at ff_hot_passives_high, where the
 resistors are high, and misses at every crossing as at every corner
 (``trim_rise_tau``, notes 4.3 and 4.10). The fall tail follows the
-reference steering gate, whose time constant is 0.589 ns at
+reference steering gate, whose time constant is 0.546 ns at
 ss_cold_passives_low (note 4.9). The trim string's capacitance misses at
 every crossing as at every corner, and its resistance passes 3 kohm at the
 crossing with high resistors, as it does at ss_cold (note 4.10).
