@@ -122,11 +122,18 @@ gives the outcome of each.
    * - S2
      - No bench runs the full-scale rows on the extracted core, so layout
        resistance at the steering switches could pass unseen.
-     - Not built yet
-     - The core is not drawn yet. Its configuration of kind analog must run
-       ``full_scale`` with the extracted core inside the whole channel, at
-       both polarities and every corner, held to the same 2% limits.
-     - ``core_extracted_full_scale`` in ``signoff/pending``.
+     - Fixed in part
+     - The core is drawn (``layout/core.tcl``) and ``signoff/channel.toml``
+       gives it its layout key, so every channel row, the full-scale rows
+       at both polarities and every corner among them, simulates the
+       extracted core. The extraction is capacitance only, so wiring
+       resistance at the switches is still not simulated. The steering
+       block bench runs on the extracted core too, and found the first
+       drawn driver's gap and charge out of budget (``doc/failures.rst``
+       6.8).
+     - ``full_scale_pos``, ``full_scale_neg``, ``steering_gap_to_sum``,
+       ``steering_gap_to_ref`` and ``steering_injection`` on the extracted
+       core.
    * - S3
      - The model bench would compare the model with the block runs that
        set its parameters.
