@@ -10,7 +10,7 @@ import measure
 RAMP_CURRENT = 1e-6
 RAMP = (100e-9, 150e-9)
 CLOCK_STOP = 400e-9
-DRIFT = (5e-6, 25e-6)
+DRIFT = (3e-6, 13e-6)
 
 # Drift of a few hundred microvolts must be resolved.
 TOLERANCES = ".options reltol=1e-6 abstol=1e-14 vntol=1e-9"

@@ -43,17 +43,12 @@ XMS1_0 D1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd
 XMS1_1 D1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMS0_0 D0 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* fixed pre-injection, 8 units (3.8 uA) out of FOLDR
+* fixed pre-injection, 3 units (1.4 uA) out of FOLDR
 * Centres the range on the mean asymmetry of the untrimmed channel, which
-* needs the summing node about 0.8 mV below VREF.
+* needs the summing node about 0.3 mV below VREF on the extracted core.
 XMPRE_0 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPRE_1 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPRE_2 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPRE_3 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPRE_4 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPRE_5 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPRE_6 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPRE_7 FOLDR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * steering pairs, minimum size for the folding-node load
 XML4 FOLDL O4 D4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -200,9 +200,11 @@ the four findings below. Each is covered by the run named in the table.
    * - R10
      - The offset range fell short and was centred on zero.
      - Major
-     - A fixed pre-injection of 8 units out of FOLDR centres code 16 on the
-       mean asymmetry. Codes 0 to 31 move the summing node over about
-       -4.4 to +2.5 mV in 0.22 mV steps at tt.
+     - A fixed pre-injection of 3 units out of FOLDR centres code 16 on the
+       mean asymmetry of the extracted channel. Codes 0 to 31 move the
+       summing node over -3.7 to +3.0 mV in 0.22 mV steps at tt. The step
+       follows the amplifier's gm (0.18 mV at ss_cold), so the span misses
+       the plan's 16 x 0.24 mV, which stays pending.
      - ``offset_dac`` bench (step, ends and centre at every corner); the
        ``quantum`` bench prints ``offset_code`` for every sample.
    * - R11
@@ -228,4 +230,7 @@ carries 0.48 uA. The bits are built of 31 repeated unit devices (W = 1 um, L = 6
 binary widths, because below 4 um the current per um of width falls with
 width and the binary widths gave a jump of one step at the most significant
 bit. The range is given as the move of the summing node against VREF, which
-is the sign opposite to the plan's input-referred correction.
+is the sign opposite to the plan's input-referred correction. The
+pre-injection was first sized at 8 units on the schematic and cut to 3 once
+the extracted channel's offset codes sat about three codes above the
+centre (``doc/failures.rst`` 4.6).

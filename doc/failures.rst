@@ -197,8 +197,13 @@ from schematic runs in plain ngspice unless a note says otherwise.
      schematic (commit 1965dd3): every sample met, worst 0.25% (sample 3),
      Q+ - Q- within +-0.031% after trim against -0.57% to +0.26% before,
      offset codes 13 to 23.
-   * Attempt 3: the same with 0.5 us trim windows, in the full CI run named
-     in the README.
+   * Attempt 3: the same with 0.5 us trim windows on the extracted core,
+     in the CI run of commit a176101: every sample met, worst -0.21%
+     (sample 2), Q+ - Q- within +-0.045% after trim against -0.88% to
+     +0.07% before, offset codes 15 to 27. The codes sat about three above
+     the centre, so the pre-injection went from 8 units to 3, which moves
+     the summing node at code 16 from -0.84 to -0.28 mV at tt (``offset_dac``
+     bench). The run named in the README repeats the row with that change.
 
 4.7 Offset trim bits of scaled width
    The first offset DAC used one sink a bit, 1 to 16 um wide at L = 4. At
@@ -306,13 +311,14 @@ from schematic runs in plain ngspice unless a note says otherwise.
    ``set ngbehavior=hsa``, which the hand runs lacked. Fix: comparisons are
    made only between runs with the same ngspice settings.
 
-5.7 Leakage drift window halved
+5.7 Leakage drift window shortened
    The leakage bench read the drift of VA from 10 to 50 us after the clock
-   stopped, 2.6 minutes of CPU a run, and CI makes 13 such runs. At ff_hot
-   on the extracted core the window from 5 to 25 us gave 4.095 pA against
-   4.093 pA for the long one (``benches/leakage.py`` on one header and
-   netlist of ``signoff sim signoff/channel.toml leakage --corner ff_hot``),
-   so the bench now uses the short window.
+   stopped, 2.6 minutes of CPU a run, and CI makes 13 such runs. On the
+   extracted core the window from 3 to 13 us gave 4.106 pA at ff_hot and
+   3.019 pA on tt mismatch sample 7, against 4.097 pA and 3.010 pA for a
+   window from 5 to 25 us in the CI run of commit a176101
+   (``benches/leakage.py`` on the header and netlist of those runs), so the
+   bench now reads the drift from 3 to 13 us.
 
 6. Core layout
 ==============

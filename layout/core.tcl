@@ -592,7 +592,7 @@ hw m2 $yvbpc [gx cascL 0] [gx cascR 0] 0.3
 # Unit counts follow circuits/offset_dac.spice: binary bits, then the fixed
 # pre-injection as {drain net, units}.
 set dacbits {D4 16 D3 8 D2 4 D1 2 D0 1}
-set preinjection {FOLDR 8}
+set preinjection {FOLDR 3}
 # Each bit's units sit in pairs mirrored about the column's centre, odd
 # units in the middle, so every bit shares the column's centroid. The
 # pre-injection units sit at the top, next to the folding-node line.
