@@ -288,13 +288,15 @@ from schematic runs in plain ngspice unless a note says otherwise.
 
 5.4 Trim window shortened, with its precision shown
    The trim runs were most of the CI time. The window of each polarity was
-   cut from 1.0 us (12 counts at 2.4 uA) to 0.5 us. At tt, codes 28 and 17,
-   Q+ - Q- read -0.020 fC with 0.5 us, -0.014 fC with 1.0 us and -0.010 fC
-   with 2.0 us (``measure_quanta`` of ``benches/trim.py``, schematic, in
-   the ngspice settings of signoff's runs), so the short window is
-   0.010 fC, under a tenth of an offset step, from the long one. A 0.4 us window
-   gave -0.052 fC and was not taken. ``make trim-window`` repeats the
-   comparison through signoff.
+   cut from 1.0 us (12 counts at 2.4 uA) to 0.5 us. At tt on the schematic
+   core, codes 28 and 17, Q+ - Q- read -0.020 fC with 0.5 us, -0.014 fC
+   with 1.0 us and -0.010 fC with 2.0 us (``measure_quanta`` of
+   ``benches/trim.py`` in the ngspice settings of signoff's runs), and a
+   0.4 us window gave -0.052 fC and was not taken. ``make trim-window``
+   repeats the comparison through signoff after a trim: on the extracted
+   core (commit 798b307, codes 30 and 15) Q+ - Q- read -0.009 fC with
+   0.5 us and +0.001 fC with 2.0 us, 0.07 of an offset step apart, against
+   the half step allowed.
 
 5.5 Drift lists broke the model header
    The drift row passes its temperatures and supplies as lists
