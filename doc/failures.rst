@@ -114,7 +114,19 @@ from schematic runs in plain ngspice unless a note says otherwise.
    samples is uncertain by about a quarter. Thirty samples on the
    extracted core gave 3.55 mV (``signoff sim ... comparator --corner tt
    --samples 30``), as the estimate of note 3.2. Fix: none in the
-   comparator, which meets its 5 mV budget with every draw so far.
+   comparator, which met its 5 mV budget with every draw until the one
+   below.
+
+3.5 Two comparator samples at +12.0 and -14.4 mV (open)
+   Once the offset trim lost five pre-injection units, the CI run of commit
+   798b307 drew ten new samples and the comparator bench read an offset
+   sigma of 6.63 mV, with two samples at +12.0 and -14.4 mV and the other
+   eight within +-4.1 mV. Two samples beyond three times the 3.55 mV of
+   thirty samples are unlikely, so the bench's trip search may have missed
+   on those two draws. Fix: not made; both samples wait to be examined, and
+   the row stands in the pending list. The same draw moved the amplifier's
+   offset sigma to 0.704 mV against its 0.7 mV budget (0.548 mV on the
+   previous draw).
 
 4. Injection path
 =================
@@ -321,6 +333,18 @@ from schematic runs in plain ngspice unless a note says otherwise.
    window from 5 to 25 us in the CI run of commit a176101
    (``benches/leakage.py`` on the header and netlist of those runs), so the
    bench now reads the drift from 3 to 13 us.
+
+5.8 Offset step misread across a change of gain code (open)
+   At ss_cold the quantum bench of the CI run of commit 798b307 left
+   Q+ - Q- at +0.21% after trim (quantum_trimmed still met at +0.13%).
+   The first trim run, at gain code 29 and offset code 16, read -0.28%;
+   the second, at codes 6 and 20, read +0.35%; the search took the step
+   from these two runs as 0.32 fC a code, held it at 0.30 fC, and moved to
+   offset code 18. Cause: the two runs differ in gain code as well, and the
+   part of Q+ - Q- that the top-plate rise leaves changes with the code, so
+   their difference is not the offset step. With the nominal 0.15 fC step
+   the search would have gone to code 15. Fix, not yet made: take the
+   measured step only from two runs at the same gain code.
 
 6. Core layout
 ==============
