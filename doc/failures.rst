@@ -215,7 +215,10 @@ from schematic runs in plain ngspice unless a note says otherwise.
      +0.07% before, offset codes 15 to 27. The codes sat about three above
      the centre, so the pre-injection went from 8 units to 3, which moves
      the summing node at code 16 from -0.84 to -0.28 mV at tt (``offset_dac``
-     bench). The run named in the README repeats the row with that change.
+     bench). The CI run of commit 798b307, named in the README, repeats the
+     row with that change on a new draw of samples: every sample met, worst
+     -0.23% (sample 10), Q+ - Q- within +-0.034% after trim against -0.40%
+     to +0.51% before, offset codes 10 to 21.
 
 4.7 Offset trim bits of scaled width
    The first offset DAC used one sink a bit, 1 to 16 um wide at L = 4. At
