@@ -2,8 +2,9 @@
 * offset_dac.spice
 * Amplifier offset trim, current steered between folding nodes
 *------------------------------------------------------------------------------
-* Each bit sinks its current from one folding node or the other, so both
-* branches lose the same total at every code and only the difference moves.
+* Each bit sinks its current from one folding node or the other, so the two
+* branches together lose the same current at every code and only the split
+* moves.
 * Current out of FOLDR lowers the summing node, out of FOLDL raises it.
 
 .subckt offset_dac FOLDL FOLDR O4 O3 O2 O1 O0 VBN VDD VSS

@@ -219,18 +219,19 @@ the four findings below. Each is covered by the run named in the table.
    * - R12
      - The offset trim at an end code could cost phase margin.
      - Risk
-     - The trim switches add under 2 fF to each folding node, and both
-       branches lose the same current at every code.
+     - The trim switches on the folding nodes are minimum devices, and the
+       two branches together lose the same current at every code, only
+       its split moving.
      - Row ``phase_margin_offset_ends`` of the project's own
        (``loop_gain`` at codes 0 and 31, 1 to 50 pF, every corner).
 
 The offset trim departs from the plan in three details, none of which eases
 a limit. The step is 0.22 mV rather than 0.24 mV, because the unit sink
-carries 0.48 uA. The bits are built of 31 repeated unit devices (W = 1 um, L = 6 um) rather than five
-binary widths, because below 4 um the current per um of width falls with
-width and the binary widths gave a jump of one step at the most significant
-bit. The range is given as the move of the summing node against VREF, which
-is the sign opposite to the plan's input-referred correction. The
-pre-injection was first sized at 8 units on the schematic and cut to 3 once
-the extracted channel's offset codes sat about three codes above the
-centre (``doc/failures.rst`` 4.6).
+carries 0.48 uA. The bits are built of 31 repeated unit devices (W = 1 um,
+L = 6 um) rather than five binary widths, because below 4 um the current
+per um of width falls with width and the binary widths gave a jump of one
+step at the most significant bit. The range is given as the move of the
+summing node against VREF, which is the sign opposite to the plan's input-
+referred correction. The pre-injection was first sized at 8 units on the
+schematic and cut to 3 once the extracted channel's offset codes sat about
+three codes above the centre (``doc/failures.rst`` 4.6).
