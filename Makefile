@@ -11,7 +11,7 @@ PYTHON      ?= python3
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic layout
+all: logic model layout
 
 logic: $(LOGIC_LIB)
 
@@ -23,6 +23,20 @@ $(LOGIC_LIB): $(LOGIC_SRC)
 		|| (cat vlnggen.log; exit 1)
 	test -f $(LOGIC_DIR)/.so || (cat $(LOGIC_DIR)/vlnggen.log; exit 1)
 	mv $(LOGIC_DIR)/.so $@
+
+# Real-number model and its window bench, Verilator
+MODEL_DIR := build/model
+MODEL_SRC := rtl/channel_logic.sv rtl/channel_model.sv benches/model_bench.sv
+
+.PHONY: model
+model: $(MODEL_DIR)/model_bench
+
+$(MODEL_DIR)/model_bench: $(MODEL_SRC)
+	rm -rf $(MODEL_DIR)/objects && mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -Wno-fatal -O2 --top-module model_bench \
+		-Mdir $(MODEL_DIR)/objects $(MODEL_SRC) > $(MODEL_DIR)/verilator.log 2>&1 \
+		|| (cat $(MODEL_DIR)/verilator.log; exit 1)
+	cp $(MODEL_DIR)/objects/Vmodel_bench $@
 
 # Layout of the core, and its picture in doc/
 .PHONY: layout layout-png

@@ -220,3 +220,72 @@ def average_power(time, pairs, start, stop):
 def drift_current(time, va, cint, start, stop):
     """Current into the summing node from the drift of VA: -Cint dVA/dt."""
     return -cint * _slope(time, va, start, stop)
+
+
+# Model windows and the tester's figures
+TRIM_REJECT_PCT = 0.45
+
+
+def model_windows(text, expected):
+    """Reading pairs from the model bench's 'window' lines, times in seconds."""
+    pairs = []
+    for line in text.splitlines():
+        if not line.startswith("window "):
+            continue
+        words = line.split()
+        if len(words) != 11:
+            raise MeasureError(f"model window line has {len(words)} words: {line!r}")
+        try:
+            index = int(words[1])
+            first = {"time": float(words[5]) * 1e-9, "count": int(words[6]), "va": float(words[7])}
+            second = {"time": float(words[8]) * 1e-9, "count": int(words[9]), "va": float(words[10])}
+        except ValueError:
+            raise MeasureError(f"model window line is garbled: {line!r}") from None
+        if index != len(pairs):
+            raise MeasureError(f"model window {index} out of order")
+        if not second["time"] > first["time"]:
+            raise MeasureError(f"model window {index} does not move forward in time")
+        pairs.append((first, second))
+    if len(pairs) != expected:
+        raise MeasureError(f"model gave {len(pairs)} windows, expected {expected}")
+    return pairs
+
+
+def counted_quantum(current, first, second):
+    """Charge per count from counts alone over a known window: I T / N."""
+    counts = second["count"] - first["count"]
+    if counts == 0:
+        raise MeasureError("no count in the window")
+    charge_per_count = current * (second["time"] - first["time"]) / counts
+    if charge_per_count <= 0:
+        raise MeasureError("counts run against the input current")
+    return charge_per_count
+
+
+def count_rate(first, second, cint, charge_per_count=QUANTUM):
+    """Counts plus residual a second: (N - Cint dVA / Q) / T."""
+    interval = second["time"] - first["time"]
+    if interval <= 0:
+        raise MeasureError("window has no length")
+    counts = second["count"] - first["count"]
+    return (counts - cint * (second["va"] - first["va"]) / charge_per_count) / interval
+
+
+def linearity_error_pct(currents, rates):
+    """Error of each point against a line with offset fitted in relative terms."""
+    currents = np.asarray(currents, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if currents.ndim != 1 or currents.shape != rates.shape or currents.size < 3:
+        raise MeasureError("linearity needs three or more points of current and rate")
+    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(rates))) or np.any(currents == 0):
+        raise MeasureError("linearity point is zero or not a number")
+    slope, intercept = np.polyfit(currents, rates, 1, w=1.0 / np.abs(currents))
+    line = slope * currents + intercept
+    return list(100.0 * (rates - line) / line)
+
+
+def trim_rejected(gain, offset, error_pct_value, zero_counts):
+    """A die the tester rejects: a code at an end, a trimmed error past the
+    guard band, or a count at zero input."""
+    return (gain in (0, TRIM_CODES - 1) or offset in (0, OFFSET_CODES - 1)
+            or abs(error_pct_value) > TRIM_REJECT_PCT or zero_counts != 0)

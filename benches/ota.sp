@@ -78,7 +78,8 @@ op
 let input_level = v(in)
 let offset_mv = 1e3*(v(in) - v(vref))
 let supply_ma = -1e3*i(vdd_core)
-print offset_mv supply_ma
+let leak_pa = 1e12*(v(in) - v(va))/100e6
+print offset_mv supply_ma leak_pa
 
 * Gain at output levels 0.60 to 1.20 V in 50 mV steps
 setplot const
@@ -104,6 +105,18 @@ let gain_120_db = gains_db[12]
 let gain_worst_db = vecmin(gains_db)
 let level_error_mv = 1e3*vecmax(abs(outputs - levels))
 print gain_060_db gain_090_db gain_110_db gain_120_db gain_worst_db level_error_mv
+
+* Output range, the DC loop driven past each end
+alterparam inject=2u
+reset
+op
+let output_low_v = v(va)
+print output_low_v
+alterparam inject=-2u
+reset
+op
+let output_high_v = v(va)
+print output_high_v
 
 * Short-circuit transconductance, VA held at 0.9 V
 alterparam inject=0

@@ -113,6 +113,12 @@ meas tran va_cal_start find v(va) at=95n
 meas tran va_cal_end find v(va) at=280n
 let cint = qdet/(va_cal_start - va_cal_end)
 
+* Summing node and VA under the calibration current, then idle
+meas tran vsum_ramp avg v(in) from=140n to=190n
+meas tran va_ramp avg v(va) from=140n to=190n
+meas tran vsum_rest avg v(in) from=240n to=290n
+meas tran va_rest avg v(va) from=240n to=290n
+
 * e from the two idle-pulse steering cycles
 meas tran va_0 find v(va) at=295n
 meas tran va_1 find v(va) at=355n
@@ -185,6 +191,7 @@ let offset_slope_level = vsum - vref_level
 
 * Split of e
 let cb = (tran1.e_main - e_slope)/(tran1.offset_main - offset_slope_level)
+let vsum_step = (tran1.offset_main - offset_slope_level)/16
 let offset_term = cb*tran1.offset_main
 let injection = tran1.e_main - offset_term
 
@@ -201,6 +208,9 @@ let q_minus_fc = tran1.q_minus*1e15
 let asymmetry_pct = 100*(tran1.q_plus - tran1.q_minus)/((tran1.q_plus + tran1.q_minus)/2)
 let polarity_term_fc = q_plus_fc - q_minus_fc - 2*extra_charge_fc
 let top_deficit_mv = tran1.top_deficit*1e3
+let vsum_step_mv = vsum_step*1e3
+let ramp_offset_mv = (tran1.vsum_ramp - tran1.vsum_rest)*1e3
+let ramp_va_mv = (tran1.va_ramp - tran1.va_rest)*1e3
 let tau_sum_ns = tran1.tau_sum*1e9
 let tau_ref_ns = tran1.tau_ref*1e9
 let ron_cinj_ns = (tau_sum_ns + tau_ref_ns + abs(tau_sum_ns - tau_ref_ns))/2
@@ -208,7 +218,7 @@ let gap_to_sum_ns = tran1.gap_to_sum*1e9
 let gap_to_ref_ns = tran1.gap_to_ref*1e9
 print cint_pf cb_ff vsum_offset_mv offset_term_fc injection_fc extra_charge_fc
 print extra_charge_repeat_fc q_plus_fc q_minus_fc asymmetry_pct
-print polarity_term_fc top_deficit_mv
+print polarity_term_fc top_deficit_mv vsum_step_mv ramp_offset_mv ramp_va_mv
 print tau_sum_ns tau_ref_ns ron_cinj_ns gap_to_sum_ns gap_to_ref_ns
 .endc
 .end

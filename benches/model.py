@@ -1,0 +1,319 @@
+#------------------------------------------------------------------------------
+# model.py
+# Block runs, then the channel model against transistors
+#------------------------------------------------------------------------------
+"""Sets the real-number model from block runs at the corner, trims it by the
+tester's procedure, and compares it with a whole-channel transistor run at
+the same corner and codes, which sets no figure of the model."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import harness
+import measure
+import trim
+
+MODEL_BINARY = Path("build/model/model_bench")
+
+# Block decks, each run through the corner's header and netlist
+BLOCK_DECKS = ("steering", "ota", "comparator", "reset_switch", "taps")
+
+# Tester's trim: two known currents, one counting window
+TRIM_CURRENT = 2.4e-6
+TRIM_WINDOW = 250e-6
+SETTLE = 2e-6
+
+# Linearity: both polarities, at least LINEARITY_COUNTS a window
+LINEARITY_CURRENTS = (2e-9, 5e-9, 20e-9, 100e-9, 500e-9, 1.2e-6, 2.4e-6, 4.8e-6)
+LINEARITY_COUNTS = 400
+LINEARITY_LEAST_WINDOW = 20e-6
+
+# Agreement window of the model, counts and residual as on transistors
+AGREEMENT_WINDOW = 20e-6
+
+# Population of model dies: spreads of the figures that mismatch moves
+POPULATION = 100
+POPULATION_SEED = 7
+SPREADS = {
+    "vsum_centre": 0.7e-3,     # amplifier offset, the plan's sigma
+    "q_steer": 0.3e-15,        # steering charge, near the measured sigma
+    "offset_high": 5e-3,       # comparator offsets, the plan's sigma
+    "offset_low": 5e-3,
+    "cinj": 0.001,             # relative, MIM match of the 2-unit Cinj
+    "cint": 0.001,             # relative
+}
+
+
+# Block runs
+FAILURE_WORDS = harness.FAILURE_WORDS
+
+
+def flat_probes(body, netlist_text):
+    """Inner probes of a flattened cell: an extracted core names the net
+    xcore.xsteer.ref_ngate as xcore.xsteer_ref_ngate."""
+    tokens = set(re.findall(r"[\w.]+", netlist_text))
+
+    def rename(match):
+        cell, path = match.group(1), match.group(2)
+        flat = path.replace(".", "_")
+        return f"{cell}.{flat}" if "." in path and flat in tokens else match.group(0)
+
+    return re.sub(r"\b(x\w+)\.([\w.]+\w)", rename, body)
+
+
+def block_deck(corner, name, header):
+    """A plain block deck with the corner's header and netlist after its title."""
+    text = (corner.root / "benches" / f"{name}.sp").read_text()
+    title, _, body = text.partition("\n")
+    body = flat_probes(body, corner.netlist.read_text())
+    return "\n".join([title, header, f".include {corner.netlist}", body])
+
+
+def run_block(corner, name, header):
+    """Run one block deck in its own folder and return its printed lines."""
+    folder = corner.workdir / f"block_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(block_deck(corner, name, header))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise harness.SimulationError(f"{name}: ngspice exited {result.returncode}")
+    for line in log.splitlines():
+        if FAILURE_WORDS.search(line) and "no error" not in line.lower():
+            raise harness.SimulationError(f"{name}: ngspice reported: {line.strip()}")
+    return log
+
+
+def printed(log, names, block):
+    """Figures printed as 'name = number'; each must appear with one value."""
+    found = {}
+    for name in names:
+        values = set(re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, flags=re.M))
+        if len(values) != 1:
+            raise measure.MeasureError(f"{block}: {len(values)} values of {name}")
+        found[name] = float(values.pop())
+    return found
+
+
+def tap_levels(log):
+    """High top-plate level of every gain code from the taps deck."""
+    levels = {}
+    for code, value in re.findall(r"^top_high\s+(\d+)\s+(\S+)", log, flags=re.M):
+        levels[int(code)] = float(value)
+    if sorted(levels) != list(range(measure.TRIM_CODES)):
+        raise measure.MeasureError(f"taps: {len(levels)} of {measure.TRIM_CODES} codes")
+    return [levels[code] for code in range(measure.TRIM_CODES)]
+
+
+def block_figures(logs):
+    """Model figures from the block runs, in SI units."""
+    steering = printed(logs["steering"], (
+        "cint_pf", "cb_ff", "vsum_offset_mv", "injection_fc", "extra_charge_fc", "q_plus_fc",
+        "polarity_term_fc", "vsum_step_mv", "ramp_offset_mv", "ramp_va_mv"), "steering")
+    ota = printed(logs["ota"], ("gain_090_db", "output_low_v", "output_high_v", "leak_pa"), "ota")
+    comparator = printed(logs["comparator"], ("offset_mv", "decision_ns"), "comparator")
+    reset = printed(logs["reset_switch"], ("resistance_kohm",), "reset_switch")
+    low = printed(logs["taps"], ("top_low_v",), "taps")["top_low_v"]
+    high = tap_levels(logs["taps"])
+
+    gain = 10 ** (ota["gain_090_db"] / 20)
+    # The calibration ramp moves V_SUM by r I, less the gain error of the
+    # VA step that the ramp makes: dx = r I - dy / A.
+    ramp = 1e-6
+    r_sum = (steering["ramp_offset_mv"] + steering["ramp_va_mv"] / gain) * 1e-3 / ramp
+    qc = (steering["q_plus_fc"] - steering["extra_charge_fc"]) * 1e-15
+    return {
+        "cint": steering["cint_pf"] * 1e-12,
+        "csum": harness.DETECTOR_FARADS,
+        "gain": gain,
+        "va_low": ota["output_low_v"],
+        "va_high": ota["output_high_v"],
+        "r_reset": reset["resistance_kohm"] * 1e3,
+        "i_leak": ota["leak_pa"] * 1e-12,
+        "vsum_centre": steering["vsum_offset_mv"] * 1e-3,
+        "vsum_step": steering["vsum_step_mv"] * 1e-3,
+        "r_sum": r_sum,
+        "cinj": qc / (high[harness.NOMINAL_CODE] - low),
+        "vql": low,
+        "c_bottom": steering["cb_ff"] * 1e-15,
+        "q_steer": steering["injection_fc"] * 1e-15,
+        "fall_deficit": steering["polarity_term_fc"] * 1e-15 / qc,
+        "vref": harness.LEVELS["VREF"],
+        "vthp": harness.LEVELS["VTHP"],
+        "vthn": harness.LEVELS["VTHN"],
+        "offset_high": comparator["offset_mv"] * 1e-3,
+        "offset_low": comparator["offset_mv"] * 1e-3,
+        "decision_ns": comparator["decision_ns"],
+        "vtap": high,
+    }
+
+
+# Model runs
+def write_figures(path, figures):
+    lines = [f"{name} {value:.12e}" for name, value in figures.items() if name != "vtap"]
+    lines += [f"vtap {code} {level:.12e}" for code, level in enumerate(figures["vtap"])]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, figures, windows):
+    """Run the model over windows (gain, offset, current, settle, length) and
+    return the two readings of each."""
+    if not MODEL_BINARY.is_file():
+        raise harness.SimulationError(f"no model binary at {MODEL_BINARY}; run make model")
+    folder.mkdir(parents=True, exist_ok=True)
+    write_figures(folder / "figures.txt", figures)
+    (folder / "windows.txt").write_text("".join(
+        f"{gain} {offset} {current:.9e} {settle * 1e9:.3f} {length * 1e9:.3f}\n"
+        for gain, offset, current, settle, length in windows))
+    result = subprocess.run([str(MODEL_BINARY.resolve()), "+figures=figures.txt", "+windows=windows.txt"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise harness.SimulationError(f"model in {folder} exited {result.returncode}")
+    return measure.model_windows(result.stdout, len(windows))
+
+
+def tester_quanta(readings):
+    """Q+ and Q- from counts alone, as the tester sees them."""
+    positive, negative = readings
+    return (measure.counted_quantum(TRIM_CURRENT, *positive),
+            measure.counted_quantum(-TRIM_CURRENT, *negative))
+
+
+def tester_trim(folder, figures):
+    """The written trim procedure: measure, set the offset code, then the
+    gain code, and once more from the new codes."""
+    levels = harness.LEVELS
+    gain, offset = harness.NOMINAL_CODE, harness.NOMINAL_OFFSET
+    for step in range(trim.TRIM_STEPS):
+        windows = [(gain, offset, TRIM_CURRENT, SETTLE, TRIM_WINDOW),
+                   (gain, offset, -TRIM_CURRENT, SETTLE, TRIM_WINDOW)]
+        q_pos, q_neg = tester_quanta(run_model(folder / f"trim{step}", figures, windows))
+        offset = measure.offset_code(offset, q_pos, q_neg)
+        gain = measure.trim_code(gain, q_pos, q_neg, levels["VSL"], levels["VSH"], levels["VQL"])
+    windows = [(gain, offset, TRIM_CURRENT, SETTLE, TRIM_WINDOW),
+               (gain, offset, -TRIM_CURRENT, SETTLE, TRIM_WINDOW),
+               (gain, offset, 0.0, SETTLE, TRIM_WINDOW)]
+    readings = run_model(folder / "verify", figures, windows)
+    q_pos, q_neg = tester_quanta(readings[:2])
+    zero_counts = abs(readings[2][1]["count"] - readings[2][0]["count"])
+    return gain, offset, q_pos, q_neg, zero_counts
+
+
+def die_figures(figures, generator):
+    """One die of the population: the spread figures drawn about the corner's."""
+    die = dict(figures)
+    for name, sigma in SPREADS.items():
+        if name in ("cinj", "cint"):
+            die[name] = figures[name] * (1 + sigma * generator.standard_normal())
+        else:
+            die[name] = figures[name] + sigma * generator.standard_normal()
+    return die
+
+
+def population(corner, figures):
+    """Trimmed worse-polarity error over the model dies, and the rejects."""
+    generator = np.random.default_rng(POPULATION_SEED)
+    dies = [die_figures(figures, generator) for _ in range(POPULATION)]
+    folder = corner.workdir / "population"
+
+    def trim_die(index):
+        return tester_trim(folder / f"die{index:03d}", dies[index])
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = list(pool.map(trim_die, range(POPULATION)))
+    errors, rejects = [], 0
+    for gain, offset, q_pos, q_neg, zero_counts in results:
+        error = measure.worse([measure.error_pct(q_pos), measure.error_pct(q_neg)])
+        errors.append(error)
+        if measure.trim_rejected(gain, offset, error, zero_counts):
+            rejects += 1
+    return np.array(errors), rejects
+
+
+def linearity(corner, figures, gain, offset):
+    """Counts plus residual a second against a fitted line with offset."""
+    currents = [sign * current for current in LINEARITY_CURRENTS for sign in (1, -1)]
+    windows = [(gain, offset, current, SETTLE,
+                max(LINEARITY_LEAST_WINDOW, LINEARITY_COUNTS * measure.QUANTUM / abs(current)))
+               for current in currents]
+    readings = run_model(corner.workdir / "linearity", figures, windows)
+    rates = [measure.count_rate(first, second, figures["cint"]) for first, second in readings]
+    error_pct = measure.linearity_error_pct(currents, rates)
+    with (corner.workdir / "linearity.csv").open("w") as handle:
+        handle.write("current_a,rate_per_s,error_pct\n")
+        for current, rate, error in zip(currents, rates, error_pct):
+            handle.write(f"{current:.6e},{rate:.9e},{error:.6f}\n")
+    return measure.worse(error_pct)
+
+
+def gain_code_quanta(corner, figures, offset):
+    """Model charge per count at every gain code, for the datasheet."""
+    windows = []
+    for code in range(measure.TRIM_CODES):
+        windows += [(code, offset, TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW),
+                    (code, offset, -TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW)]
+    readings = run_model(corner.workdir / "gain_codes", figures, windows)
+    with (corner.workdir / "gain_codes.csv").open("w") as handle:
+        handle.write("code,q_pos_fc,q_neg_fc\n")
+        for code in range(measure.TRIM_CODES):
+            positive, negative = readings[2 * code], readings[2 * code + 1]
+            q_pos = measure.quantum(TRIM_CURRENT, *positive, figures["cint"])
+            q_neg = measure.quantum(-TRIM_CURRENT, *negative, figures["cint"])
+            handle.write(f"{code},{q_pos * 1e15:.5f},{q_neg * 1e15:.5f}\n")
+
+
+def main():
+    corner = harness.Corner.from_environment()
+    header = harness.header_text(corner)
+
+    # Block runs at the corner, side by side
+    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as pool:
+        futures = {name: pool.submit(run_block, corner, name, header) for name in BLOCK_DECKS}
+        logs = {name: future.result() for name, future in futures.items()}
+    figures = block_figures(logs)
+    write_figures(corner.workdir / "figures.txt", figures)
+
+    # Tester's trim on the model, then the transistors at the same codes
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        gain, offset, q_pos, q_neg, zero_counts = tester_trim(corner.workdir / "trim", figures)
+        transistors = pool.submit(trim.measure_quanta, corner, "agreement", gain, offset, header)
+        harness.print_figure("trim_code", gain)
+        harness.print_figure("offset_code", offset)
+        harness.print_figure("trimmed_error_pct",
+                             measure.worse([measure.error_pct(q_pos), measure.error_pct(q_neg)]))
+        harness.print_figure("zero_counts", zero_counts)
+
+        harness.print_figure("linearity_pct", abs(linearity(corner, figures, gain, offset)))
+        gain_code_quanta(corner, figures, offset)
+        errors, rejects = population(corner, figures)
+        harness.print_figure("population_sigma_pct", float(np.std(errors)))
+        harness.print_figure("population_worst_pct", measure.worse(errors))
+        harness.print_figure("population_rejects", rejects)
+
+        windows = [(gain, offset, TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW),
+                   (gain, offset, -TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW)]
+        positive, negative = run_model(corner.workdir / "agreement_model", figures, windows)
+        model_pos = measure.quantum(TRIM_CURRENT, *positive, figures["cint"])
+        model_neg = measure.quantum(-TRIM_CURRENT, *negative, figures["cint"])
+        run = transistors.result()
+
+    harness.print_figure("q_pos_fc", model_pos * 1e15, 6)
+    harness.print_figure("q_neg_fc", model_neg * 1e15, 6)
+    harness.print_figure("transistor_q_pos_fc", run.q_pos * 1e15, 6)
+    harness.print_figure("transistor_q_neg_fc", run.q_neg * 1e15, 6)
+    harness.print_figure("agreement_pct", measure.worse([
+        100.0 * (model_pos - run.q_pos) / run.q_pos,
+        100.0 * (model_neg - run.q_neg) / run.q_neg]))
+
+
+if __name__ == "__main__":
+    harness.bench_main("model", main)
