@@ -137,11 +137,16 @@ gives the outcome of each.
    * - S3
      - The model bench would compare the model with the block runs that
        set its parameters.
-     - Not built yet
-     - The model bench must add a whole-channel transistor measurement of
-       charge per count, at the same corner and trim code, compare the model
-       with it, and take no parameter from it.
-     - ``channel:spec:model_agreement`` in ``signoff/pending``.
+     - Fixed
+     - The model bench (``benches/model.py``) sets the model from block runs
+       alone (steering, amplifier, comparator, reset switch and tap levels),
+       trims it by the tester's procedure, and then runs the whole channel
+       on transistors at the same corner and codes. That run sets no figure
+       of the model.
+     - ``model_agreement`` at every corner; the planted bias fault
+       (``tests/faults/tail_diode_five_units.patch``) moves it to -14.3%
+       and ``model_linearity`` to 4.3% at tt (``signoff sim``, commit
+       970698e).
    * - S4
      - A full-scale bench that trims at the row's supply and temperature
        hides the drift from the trim condition.

@@ -111,10 +111,29 @@ routed flow exists, to the 1.110 mW measured on the transistors. Every row
 that is not met, and every part not built yet, is listed with its reason and
 best figure in `signoff/pending`.
 
+The model rows are not in the table above, because the real-number model
+came after that run. In `signoff sim signoff/channel.toml model` runs of
+commit 970698e, with the extracted core, model_linearity gave 0.224%,
+0.241% and 0.233% and model_agreement +0.121%, -0.090% and +0.179% at tt,
+ss_cold and ff_hot. The planted bias fault moved them to 4.3% and -14.3% at
+tt. The fresh-clone CI run of the commit that adds them was started but had
+not finished when these lines were written.
+
+The model (`rtl/channel_model.sv`) is a real-number SystemVerilog model of
+the channel that instantiates the logic of `rtl/channel_logic.sv`. The
+`model` bench sets it from block runs at each corner (the steering,
+amplifier, comparator, reset switch and `benches/taps.sp` decks, run through
+the corner's header and netlist), trims it by the tester's procedure of
+`doc/trim_procedure.rst`, trims a fixed-seed population of 100 model dies
+the same way, and compares its charge per count with a whole-channel
+transistor run at the same corner and codes, which sets no figure of the
+model.
+
 ## 2. Set-up
 
 The project needs these tools on the machine: the `signoff` command, ngspice
-45 with its d_cosim code model and the `vlnggen` script, Verilator, Magic,
+45 with its d_cosim code model and the `vlnggen` script, Verilator (also for
+the model), Magic,
 Netgen, KLayout, the SKY130 kit at `$PDK_ROOT/sky130A`, GNU make, a C++
 compiler and Python 3 with NumPy and pytest. `signoff` is the project's
 sign-off: only a last line of `SIGNOFF PASS` is signed off, and
@@ -187,10 +206,10 @@ The table below lists where each part lies.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block; `channel.spice` joins them |
 | `layout/` | Magic script that draws the core, and its picture script |
-| `rtl/` | channel logic and its d_cosim wrapper |
+| `rtl/` | channel logic, its d_cosim wrapper and the real-number model |
 | `benches/` | block decks, channel bench scripts, measurement and trim search |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/`, `studies/` | configurations of the runs kept outside CI |
-| `scripts/` | generators of the trim string netlist and of the results table |
+| `scripts/` | generators of the trim string netlist, the results table and the datasheet plots |
 | `tests/` | tests of the measurement code, cases and planted faults |
-| `doc/` | design review, design failures, crossings and the layout picture |
+| `doc/` | design review, design failures, crossings, trim procedure and the layout picture |
