@@ -465,3 +465,16 @@ signoff/core.toml --only drc,lvs``.
    a wider neighbour, because the devices stood on their rail and so their
    gate pads lay at different heights. Fix: the devices of a row align on
    their gate side.
+
+7. Model
+========
+
+7.1 Planted model fault that stopped a block run
+   The first planted slip for the model drew the VBN diode of the bias ten
+   times as wide as a tail unit. The amplifier's gm fell to 0.46 mS, VA no
+   longer held still under the comparator's kickback, and the comparator
+   deck's decision measurement found no crossing, so the model bench
+   stopped before the model ran. A stopped bench is no catch. Fix: the
+   planted slip draws the diode as five tail units, which leaves every
+   block run working (gm 0.95 mS at tt) and moves model_linearity to 4.3%
+   and model_agreement to -14.3% (``signoff sim`` at tt, commit 970698e).
