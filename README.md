@@ -116,7 +116,7 @@ runs on the extracted core: model_linearity is 0.241% at worst (ss_cold) and
 model_agreement +0.179% at worst (ff_hot). The planted bias fault moved them
 to 4.3% and -14.3% at tt in a `signoff sim` run, and the CI run above caught
 it. That CI run took 3756 s of wall time and 438 CPU-minutes on 8 cores,
-with the helpers of other work running on the same machine.
+while other simulations ran on the same machine.
 
 The model (`rtl/channel_model.sv`) is a real-number SystemVerilog model of
 the channel that instantiates the logic of `rtl/channel_logic.sv`. The
