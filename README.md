@@ -114,7 +114,8 @@ best figure in `signoff/pending`.
 The model rows come from the real-number model set at each corner by block
 runs on the extracted core: model_linearity is 0.241% at worst (ss_cold) and
 model_agreement +0.179% at worst (ff_hot). The planted bias fault moved them
-to 4.3% and -14.3% at tt in a `signoff sim` run, and the CI run above caught
+to 4.3% and -14.3% at tt in a `signoff sim signoff/channel.toml model` run of
+commit 970698e, and the CI run above caught
 it. That CI run took 3756 s of wall time and 438 CPU-minutes on 8 cores,
 while other simulations ran on the same machine.
 
