@@ -11,7 +11,7 @@ PYTHON      ?= python3
 
 .PHONY: all logic conversion signoff test clean
 
-all: logic model layout
+all: logic model logic-bench layout
 
 logic: $(LOGIC_LIB)
 
@@ -23,6 +23,9 @@ $(LOGIC_LIB): $(LOGIC_SRC)
 		|| (cat vlnggen.log; exit 1)
 	test -f $(LOGIC_DIR)/.so || (cat $(LOGIC_DIR)/vlnggen.log; exit 1)
 	mv $(LOGIC_DIR)/.so $@
+
+include benches/logic.mk
+include flow/flow.mk
 
 # Real-number model and its window bench, Verilator
 MODEL_DIR := build/model

@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 """Trims at 27 C and 1.8 V, then converts +-96% of the maximum rate."""
 
+import flow
 import harness
 import measure
 import trim
@@ -11,9 +12,17 @@ import trim
 FULL_SCALE_SHARE = 0.96
 COUNT_CLOCKS = 4
 
-# The logic runs in d_cosim and draws nothing in ngspice. Its budget from the
-# plan stands in until the routed flow gives a figure.
-LOGIC_POWER_ESTIMATE = 0.30e-3
+# The logic runs in d_cosim and draws nothing in ngspice. Its routed power
+# comes from the flow bench's record, flow/logic_power.txt, which that bench
+# checks against a fresh run.
+
+
+def logic_power():
+    try:
+        return flow.recorded_power_mw(flow.RECORD.read_text()) * 1e-3
+    except (OSError, flow.FlowError) as error:
+        raise measure.MeasureError(f"logic power record: {error}") from None
+
 
 def full_scale_current(fclk):
     return FULL_SCALE_SHARE * fclk / COUNT_CLOCKS * measure.QUANTUM
@@ -58,7 +67,8 @@ def main():
     power = 0.5 * (measure.average_power(record["time"], pairs, *window_pos)
                    + measure.average_power(record["time"], pairs, *window_neg))
     harness.print_figure("transistor_power_mw", power * 1e3)
-    harness.print_figure("power_mw", (power + LOGIC_POWER_ESTIMATE) * 1e3)
+    harness.print_figure("logic_power_mw", logic_power() * 1e3)
+    harness.print_figure("power_mw", (power + logic_power()) * 1e3)
 
 
 if __name__ == "__main__":
