@@ -72,6 +72,15 @@ test: logic
 trim-window: logic layout
 	signoff sim studies/trim_window.toml trim_window --corner tt --out build/trim_window
 
+# Input charge noise estimate by .noise, and the poly segment's noise,
+# outside CI; figures in build/noise.log, runs in build/noise
+.PHONY: noise
+noise: layout
+	mkdir -p build
+	signoff sim studies/noise.toml noise poly_noise --corner tt,ss_cold,ff_hot \
+		--out build/noise > build/noise.log 2>&1; \
+		status=$$?; cat build/noise.log; exit $$status
+
 # Block benches once at each corner crossing, outside CI; figures in
 # build/crossings.log, runs in build/crossings
 CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
