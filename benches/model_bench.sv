@@ -94,6 +94,9 @@ module model_bench;
         forever begin
             @(posedge clk);
             edge_time = $realtime;
+            // Bring the integrator to this edge first: the model's own clock
+            // process may run after this one, and VA dates from the last event.
+            model.advance();
             edge_va = va;
             #1;
             if (latched) break;
