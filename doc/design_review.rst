@@ -169,10 +169,11 @@ gives the outcome of each.
      - The power row counted the transistors only but used the whole
        channel's 2.2 mW.
      - Fixed
-     - ``power_mw`` adds the logic budget of 0.30 mW to the measured
-       transistor power, labelled an estimate, until the routed flow gives a
-       figure. ``transistor_power_mw`` is printed beside it.
-     - ``power`` row, ``benches/full_scale.py``.
+     - ``power_mw`` adds the routed logic's power at full-scale activity
+       (``flow/logic_power.txt``) to the measured transistor power.
+       ``transistor_power_mw`` and ``logic_power_mw`` are printed beside it.
+     - ``power`` row, ``benches/full_scale.py``; the ``flow`` bench checks
+       the record against a fresh run (``logic_power_record`` row).
 
 4. Review of the offset trim
 ===========================

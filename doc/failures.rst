@@ -478,3 +478,18 @@ signoff/core.toml --only drc,lvs``.
    planted slip draws the diode as five tail units, which leaves every
    block run working (gm 0.95 mS at tt) and moves model_linearity to 4.3%
    and model_agreement to -14.3% (``signoff sim`` at tt, commit 970698e).
+
+8. Logic
+========
+
+8.1 Routed logic power over its 0.30 mW budget
+   The plan gave the logic 0.30 mW at full scale. Routed with the flow's
+   stock clock buffers, the logic draws 0.616 mW at full-scale activity,
+   0.299 mW of it in the clock group (flow bench on a copy of commit
+   1bc2b30 with the buffer list removed, typical library). Fix: the tree is
+   built of clkbuf_4 alone (``flow/config.mk``), which brings the clock
+   group to 0.171 mW and the logic to 0.487 mW. The rest is mostly the
+   internal power of the 24-bit counter, its latch and the synchronizers
+   (0.277 mW in the sequential group), which the plan underrated. The logic
+   still misses its budget, and the channel meets the 2.2 mW row with
+   1.597 mW (CI run of commit 1bc2b30).
