@@ -15,7 +15,7 @@ module logic_bench;
 
     // A lost or doubled count moves the charge balance by a whole count. The
     // model's own terms (finite gain on the residual, bottom-plate charge)
-    // stay below 0.02 count over every window here.
+    // leave at most 0.12 count over the windows here.
     localparam real CHARGE_TOLERANCE = 0.5;
 
     // Clock limits of the waits
