@@ -201,7 +201,7 @@ simulations (Verilator and Icarus), and the flow rows from the routed logic.
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 45a3930 on 2026-12-22, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 6cbbc8e on 2026-12-22, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +634,7 @@ window gives any count. The codes are kept over supply and temperature.
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 45a3930. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 6cbbc8e. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -686,7 +686,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 45a3930.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 6cbbc8e.
 
 .. list-table::
    :header-rows: 1
@@ -843,7 +843,7 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only, so wiring resistance at the steering and reset switches (second review case S2) is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - CI misses its 30-minute aim and the 180 CPU-minute budget on 8 cores: 2293 s of wall time and 252 CPU-minutes in the run named in the README, with nothing else running, whose section 3 gives the split; the extracted channel simulates at about 52 s of CPU per microsecond alone and 2.4 times slower with eight runs side by side, every trimming bench makes two or three 1.8 us trim runs, and the leakage rows simulate 50 us at every corner and sample
+     - CI misses its 30-minute aim and the 180 CPU-minute budget on 8 cores: 2341 s of wall time and 263 CPU-minutes in the run named in the README, with nothing else running, whose section 3 gives the split; the extracted channel simulates at about 52 s of CPU per microsecond alone and 2.4 times slower with eight runs side by side, every trimming bench makes two or three 1.8 us trim runs, and the leakage rows simulate 50 us at every corner and sample
    * - ``extracted_label``
      - tool: signoff's table labels every channel row 'on the schematic' although the core inside every channel bench is its extracted layout; the README says which figures come from the extracted layout
 
