@@ -40,6 +40,7 @@ def stimulus(current):
 
 def main():
     corner = harness.Corner.from_environment()
+    logic = logic_power()
     (code, offset), _ = trim.search(corner)
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
@@ -67,8 +68,8 @@ def main():
     power = 0.5 * (measure.average_power(record["time"], pairs, *window_pos)
                    + measure.average_power(record["time"], pairs, *window_neg))
     harness.print_figure("transistor_power_mw", power * 1e3)
-    harness.print_figure("logic_power_mw", logic_power() * 1e3)
-    harness.print_figure("power_mw", (power + logic_power()) * 1e3)
+    harness.print_figure("logic_power_mw", logic * 1e3)
+    harness.print_figure("power_mw", (power + logic) * 1e3)
 
 
 if __name__ == "__main__":

@@ -158,7 +158,6 @@ class Stimulus:
 def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NOMINAL_OFFSET):
     """Whole channel with bench sources, detector and loads."""
     period = 1.0 / corner.fclk
-    bits = " ".join(f"T{bit}" for bit in range(5, -1, -1))
     lines = [
         f"* channel bench {corner.name} code {code} offset {offset}",
         header,
@@ -240,8 +239,8 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NO
 FAILURE_WORDS = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", flags=re.I)
 
 
-def run(corner, name, deck, tstop):
-    """Run one deck in its own folder; the record must reach tstop."""
+def run_deck(corner, name, deck):
+    """Run one deck in its own folder and return its log; any error fails."""
     folder = corner.workdir / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -255,7 +254,13 @@ def run(corner, name, deck, tstop):
     for line in log.splitlines():
         if FAILURE_WORDS.search(line) and "no error" not in line.lower():
             raise SimulationError(f"{name}: ngspice reported: {line.strip()}")
-    record = read_record(folder / "record.txt")
+    return log
+
+
+def run(corner, name, deck, tstop):
+    """Run one deck in its own folder; the record must reach tstop."""
+    run_deck(corner, name, deck)
+    record = read_record(corner.workdir / name / "record.txt")
     if record["time"][-1] < tstop * (1 - 1e-6):
         raise SimulationError(f"{name}: record ends at {record['time'][-1]:.4g} s, before {tstop:.4g} s")
     return record

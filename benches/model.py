@@ -6,7 +6,6 @@
 tester's procedure, and compares it with a whole-channel transistor run at
 the same corner and codes, which sets no figure of the model."""
 
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -50,9 +49,6 @@ SPREADS = {
 
 
 # Block runs
-FAILURE_WORDS = harness.FAILURE_WORDS
-
-
 def flat_probes(body, netlist_text):
     """Inner probes of a flattened cell: an extracted core names the net
     xcore.xsteer.ref_ngate as xcore.xsteer_ref_ngate."""
@@ -76,20 +72,7 @@ def block_deck(corner, name, header):
 
 def run_block(corner, name, header):
     """Run one block deck in its own folder and return its printed lines."""
-    folder = corner.workdir / f"block_{name}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(block_deck(corner, name, header))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise harness.SimulationError(f"{name}: ngspice exited {result.returncode}")
-    for line in log.splitlines():
-        if FAILURE_WORDS.search(line) and "no error" not in line.lower():
-            raise harness.SimulationError(f"{name}: ngspice reported: {line.strip()}")
-    return log
+    return harness.run_deck(corner, f"block_{name}", block_deck(corner, name, header))
 
 
 def printed(log, names, block):

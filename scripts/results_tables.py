@@ -102,6 +102,8 @@ def row_benches():
         bench = spec["figure"].split(".")[0]
         if bench not in SOURCES:
             raise RunError(f"no source named for bench {bench}")
+        if spec["about"] in rows:
+            raise RunError(f"two rows share the text '{spec['about']}'")
         rows[spec["about"]] = (bench, is_locked, spec["name"])
     return rows
 
