@@ -68,7 +68,8 @@ Vpulse_n pulse_n_source 0 0
 Rpulse_n pulse_n_source pulse_n_a 50
 
 * Comparators precharged, clock stopped
-Vclk clk 0 0
+Vclk clk_source 0 0
+Rclk clk_source clk 50
 
 * Detector, 10 pF through 100 ohm, and the operating-point path
 Idet 0 det dc 0 ac {detector_ac}

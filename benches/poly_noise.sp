@@ -9,8 +9,10 @@ Thermal and flicker noise of one trim string segment
 * same temperature, scaled as the square root of resistance, and its density
 * at 10 Hz with that at 100 kHz.
 
-* Segment as in the trim string
+* Supply, unused by the segment: signoff requires every deck to take {vdd}
 Vdd vdd 0 {vdd}
+
+* Segment as in the trim string
 Ibias 0 node dc 10u ac 1
 Rload node 0 1e12 noisy=0
 Xsegment node 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.5
