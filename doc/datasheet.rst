@@ -201,7 +201,7 @@ simulations (Verilator and Icarus), and the flow rows from the routed logic.
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 6cbbc8e on 2026-12-22, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit ea69faa on 2026-12-22, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -634,7 +634,7 @@ window gives any count. The codes are kept over supply and temperature.
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 6cbbc8e. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit ea69faa. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -686,7 +686,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 6cbbc8e.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit ea69faa.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +717,7 @@ on VREF and the top plate at the tap of code 29. A reading's residual is
 Cint VA, so its noise is Cint times the VA noise, integrated from 100 Hz to
 100 GHz. A window takes two readings. A count samples the voltage across
 Cinj twice, at the charge edge and at the discard edge. The figures come
-from ``make noise`` of commit 9bbbe21, with the core extracted.
+from ``make noise`` of commit 599dc82, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -793,9 +793,9 @@ CI run named in section 4. Each plot names its run and its source.
 
 The core is drawn by a Magic script (``layout/core.tcl``) and signed off by
 ``signoff/core.toml`` with DRC, LVS against ``circuits/core.spice``,
-extraction and its loop rows. It holds 195 transistor fingers and 48 MIM
-units, Cint and Cinj in one common-centroid array with dummies, on
-24,592 um2. The trim string, pulse driver, comparators, bias and logic are
+extraction and its loop rows. In the CI run named in section 4 it extracts
+to 190 transistors and 48 MIM units, Cint and Cinj in one common-centroid
+array with dummies, with 1181 fF of wiring capacitance, on 24,592 um2. The trim string, pulse driver, comparators, bias and logic are
 not drawn. The routed logic exists only inside the flow bench's run.
 
 .. figure:: core_layout.png
@@ -821,7 +821,7 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``channel:spec:ota_offset``
      - amplifier input offset sigma 0.704 mV over ten tt samples against 0.7 mV (ota bench, extracted core); the run of commit a176101, whose netlist drew other samples, gave 0.548 mV; the offset trim nulls the quantum asymmetry that it causes
    * - ``channel:spec:comparator_offset``
-     - comparator offset sigma 6.63 mV over ten tt samples against 5 mV (comparator bench): two samples read +12.0 and -14.4 mV, which have not been examined; the run of commit a176101, whose netlist drew other samples, gave 3.35 mV; conversion_zero and the full-scale rows are met
+     - comparator offset sigma 6.63 mV over ten tt samples against 5 mV (comparator bench): samples 10 and 8 read +12.0 and -14.4 mV, which have not been examined; the run of commit a176101, whose netlist drew other samples, gave 3.35 mV; conversion_zero and the full-scale rows are met
    * - ``channel:spec:offset_dac_span_below``
      - the 16 codes below the centre move the summing node 3.46 mV at tt and 3.00 mV at ss_cold against 16 x 0.24 mV (offset_dac bench): the step follows the amplifier's gm, 0.18 mV at ss_cold, and a unit large enough for ss_cold would pass the 20 uA budget at ff_hot; the ten mismatch samples of the quantum bench trim to offset codes well inside the range
    * - ``channel:spec:offset_dac_span_above``
@@ -843,7 +843,7 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only, so wiring resistance at the steering and reset switches (second review case S2) is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - CI misses its 30-minute aim and the 180 CPU-minute budget on 8 cores: 2341 s of wall time and 263 CPU-minutes in the run named in the README, with nothing else running, whose section 3 gives the split; the extracted channel simulates at about 52 s of CPU per microsecond alone and 2.4 times slower with eight runs side by side, every trimming bench makes two or three 1.8 us trim runs, and the leakage rows simulate 50 us at every corner and sample
+     - CI misses its 30-minute aim and the 180 CPU-minute budget on 8 cores: 2145 s of wall time and 239 CPU-minutes in the run named in the README, with nothing else running, whose section 3 gives the split; the extracted channel simulates at about 52 s of CPU per microsecond alone and 2.4 times slower with eight runs side by side, every trimming bench makes two or three 1.8 us trim runs, and the leakage rows simulate 50 us at every corner and sample
    * - ``extracted_label``
      - tool: signoff's table labels every channel row 'on the schematic' although the core inside every channel bench is its extracted layout; the README says which figures come from the extracted layout
 
