@@ -4,34 +4,29 @@ Window comparator on the integrator output, offset, decision and kickback
 * StrongARM comparator offset, decision time and kickback
 *------------------------------------------------------------------------------
 * The comparator under test is the high one, VA against VTHP. The core
-* integrates a detector current to park VA near VTHP, and the VTHP bench
-* level then moves across it.
-.param centre=0.99
+* integrates a detector current to park VA near VTHP, and a swept threshold
+* in place of the VTHP bench level then moves across it.
+.param centre={level_vthp}
 .param offset=0
 .param sweep=1
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
+.include levels.spice
+
+* Top plate through 1 kohm
 Vtop top_source 0 1.1
 Rtop top_source top 1k
 
-* VTHP: 25 mV above the parked VA, then a sweep of 0.5 mV a clock down to
-* 25 mV below it, or steps of 5 mV overdrive either side of the trip point
-Vvthp vthp_source vthp_step pwl(0 {centre+25m} 100n {centre+25m} 1100n {centre+25m-50m*sweep})
-Vstep vthp_step 0 pwl(0 0 100n 0
+* Threshold of the comparator under test, in place of VTHP: 25 mV above
+* the parked VA, then a sweep of 0.5 mV a clock down to 25 mV below it, or
+* steps of 5 mV overdrive either side of the trip point
+Vthreshold threshold_source threshold_step pwl(0 {centre+25m} 100n {centre+25m} 1100n {centre+25m-50m*sweep})
+Vstep threshold_step 0 pwl(0 0 100n 0
 + 100.2n {(1-sweep)*(-30m-offset)} 110n {(1-sweep)*(-30m-offset)}
 + 110.2n {(1-sweep)*(-20m-offset)} 120n {(1-sweep)*(-20m-offset)}
 + 120.2n {(1-sweep)*(-30m-offset)} 130n {(1-sweep)*(-30m-offset)}
 + 130.2n {(1-sweep)*(-20m-offset)})
-Rvthp vthp_source vthp 50
+Rthreshold threshold_source threshold {level_ohms}
 
 * Offset trim code 16, static pins through 1 kohm
 Voffset4 offset4_source 0 {vdd}
@@ -64,7 +59,7 @@ Xcore in va va vref vbn vbnc vbp vbpc top steer reset o4 o3 o2 o1 o0 vdd 0 core
 * Comparators, each into one interface cell input
 * Vsense carries the kickback of the comparator under test only.
 Vsense va va_pin 0
-Xhigh va_pin vthp clk_buf hi vdd 0 comparator
+Xhigh va_pin threshold clk_buf hi vdd 0 comparator
 Xlow vthn va clk_buf lo vdd 0 comparator
 Xbuf_hi hi 0 0 vdd vdd hi_buf sky130_fd_sc_hd__buf_2
 Xbuf_lo lo 0 0 vdd vdd lo_buf sky130_fd_sc_hd__buf_2
@@ -77,7 +72,7 @@ Cwire_clock clk_buf 0 6f
 .control
 set num_threads=1
 option klu
-save va vthp clk_buf hi i(vsense) vdd_source
+save va threshold clk_buf hi i(vsense) vdd_source
 
 * Park VA and read where it settled
 tran 0.1n 100n
@@ -95,9 +90,9 @@ meas tran trip_strobe when v(clk_buf)=$half rise=last from=100n to=$&trip_out
 let before_trip = trip_strobe - 0.5n
 let before_last = trip_strobe - 10.5n
 meas tran va_trip find v(va) at=$&before_trip
-meas tran vthp_trip find v(vthp) at=$&before_trip
+meas tran vthp_trip find v(threshold) at=$&before_trip
 meas tran va_last find v(va) at=$&before_last
-meas tran vthp_last find v(vthp) at=$&before_last
+meas tran vthp_last find v(threshold) at=$&before_last
 let offset_v = (va_trip - vthp_trip + va_last - vthp_last)/2
 let offset_mv = 1e3*offset_v
 print offset_mv
@@ -117,9 +112,9 @@ meas tran strobe4 when v(clk_buf)=$half rise=14
 let overdrive_time1 = strobe1 - 0.5n
 let overdrive_time2 = strobe2 - 0.5n
 meas tran va_rise find v(va) at=$&overdrive_time1
-meas tran vthp_rise find v(vthp) at=$&overdrive_time1
+meas tran vthp_rise find v(threshold) at=$&overdrive_time1
 meas tran va_fall find v(va) at=$&overdrive_time2
-meas tran vthp_fall find v(vthp) at=$&overdrive_time2
+meas tran vthp_fall find v(threshold) at=$&overdrive_time2
 let overdrives = vector(2)
 let overdrives[0] = va_rise - vthp_rise - $offset_value
 let overdrives[1] = $offset_value - va_fall + vthp_fall

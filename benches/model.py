@@ -63,9 +63,13 @@ def flat_probes(body, netlist_text):
 
 
 def block_deck(corner, name, header):
-    """A plain block deck with the corner's header and netlist after its title."""
-    text = (corner.root / "benches" / f"{name}.sp").read_text()
+    """A plain block deck with the corner's header and netlist after its title,
+    and its own includes found from the benches folder."""
+    folder = corner.root / "benches"
+    text = (folder / f"{name}.sp").read_text()
     title, _, body = text.partition("\n")
+    body = re.sub(r"^(\.include\s+)([^/\s]\S*)", lambda match: f"{match.group(1)}{folder / match.group(2)}",
+                  body, flags=re.M | re.I)
     body = flat_probes(body, corner.netlist.read_text())
     return "\n".join([title, header, f".include {corner.netlist}", body])
 

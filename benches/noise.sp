@@ -14,50 +14,12 @@ Input charge noise of the idle channel, estimated by .noise
 .param trim=29
 .param offset=16
 .param detector_ac=1
-.param reference_ac=0
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 dc 0.9 ac {reference_ac}
-Rvref vref_source vref 50
-Vvthp vthp_source 0 0.99
-Rvthp vthp_source vthp 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
-Vvql vql_source 0 0.3
-Rvql vql_source vql 50
-Vvsl vsl_source 0 0.985
-Rvsl vsl_source vsl 50
-Vvsh vsh_source 0 1.241
-Rvsh vsh_source vsh 50
+.include levels.spice
 
 * Trim and offset codes, static pins through 1 kohm
-Vtrim5 trim5_source 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
-Vtrim4 trim4_source 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
-Vtrim3 trim3_source 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
-Vtrim2 trim2_source 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
-Vtrim1 trim1_source 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-Vtrim0 trim0_source 0 {vdd*(trim-2*floor(trim/2))}
-Rtrim5 trim5_source t5 1k
-Rtrim4 trim4_source t4 1k
-Rtrim3 trim3_source t3 1k
-Rtrim2 trim2_source t2 1k
-Rtrim1 trim1_source t1 1k
-Rtrim0 trim0_source t0 1k
-Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
-Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
-Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
-Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
-Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
-Roffset4 offset4_source o4 1k
-Roffset3 offset3_source o3 1k
-Roffset2 offset2_source o2 1k
-Roffset1 offset1_source o1 1k
-Roffset0 offset0_source o0 1k
+.include codes.spice
 
 * Logic outputs idle: reset open, steering on VREF, pulse at the tap
 Vreset_n reset_n_source 0 {vdd}
@@ -99,10 +61,12 @@ set num_threads=1
 ac lin 1 100k 100k
 let cint = 1/(2*pi*100e3*mag(v(va)))
 
-* Summing-node capacitance from the noise gain VA/VREF at 100 kHz
+* Summing-node capacitance from the noise gain VA/VREF at 100 kHz. Give
+* VREF its AC input after the reset: a reset undoes an alter, so the next
+* one removes it again.
 alterparam detector_ac=0
-alterparam reference_ac=1
 reset
+alter vvref acmag=1
 ac lin 1 100k 100k
 let sum_capacitance = ac1.cint*mag(v(va)/v(vref))
 print ac1.cint sum_capacitance > capacitance.txt
@@ -114,7 +78,6 @@ set sum_capacitance_pf = $&sum_capacitance_pf
 * Output noise at VA, without the operating-point path. Each noise run
 * leaves its totals as the current plot and its spectra one before it.
 alterparam detector_ac=1
-alterparam reference_ac=0
 reset
 noise v(va) idet dec 20 100 100G 1
 let va_noise_uv = 1e6*sqrt(onoise_total^2 - onoise_total_rdc^2)

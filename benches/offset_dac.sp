@@ -10,35 +10,19 @@ Offset trim of the core, summing-node offset at every code
 * core's own levels.
 .include ../circuits/offset_dac.spice
 .param offset=16
+.param trim=0
 .param fold_left=1.4
 .param fold_right=1.4
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvthp vthp_source 0 0.99
-Rvthp vthp_source vthp 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
+.include levels.spice
+
+* Top plate through 1 kohm
 Vtop top_source 0 1.1
 Rtop top_source top 1k
 
 * Offset code, static pins through 1 kohm
-Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
-Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
-Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
-Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
-Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
-Roffset4 offset4_source o4 1k
-Roffset3 offset3_source o3 1k
-Roffset2 offset2_source o2 1k
-Roffset1 offset1_source o1 1k
-Roffset0 offset0_source o0 1k
+.include codes.spice
 
 * Reset closed, steering on VREF, comparators precharged
 Vreset_n reset_n_source 0 0

@@ -11,37 +11,23 @@ Integrator amplifier of the core with its channel loads
 * The core has its own supply, so its current is the amplifier's with the
 * offset trim's branches inside it.
 .param offset=16
+.param trim=0
 .param inject=0
 .param hold=1e15
 
-* Supplies, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
+* Supply, bias and levels through their bench impedances
+.include levels.spice
+
+* Core supply through the same impedance
 Vdd_core vdd_core_source 0 {vdd}
-Rdd_core vdd_core_source vdd_core 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvthp vthp_source 0 0.99
-Rvthp vthp_source vthp 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
+Rdd_core vdd_core_source vdd_core {supply_ohms}
+
+* Top plate through 1 kohm
 Vtop top_source 0 1.1
 Rtop top_source top 1k
 
 * Offset code, static pins through 1 kohm
-Voffset4 offset4_source 0 {vdd*(floor(offset/16)-2*floor(offset/32))}
-Voffset3 offset3_source 0 {vdd*(floor(offset/8)-2*floor(offset/16))}
-Voffset2 offset2_source 0 {vdd*(floor(offset/4)-2*floor(offset/8))}
-Voffset1 offset1_source 0 {vdd*(floor(offset/2)-2*floor(offset/4))}
-Voffset0 offset0_source 0 {vdd*(offset-2*floor(offset/2))}
-Roffset4 offset4_source o4 1k
-Roffset3 offset3_source o3 1k
-Roffset2 offset2_source o2 1k
-Roffset1 offset1_source o1 1k
-Roffset0 offset0_source o0 1k
+.include codes.spice
 
 * Reset open, steering on VREF, comparators precharged
 Vreset_n reset_n_source 0 {vdd}

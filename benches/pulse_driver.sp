@@ -6,47 +6,17 @@ Injection top-plate drive through the trim string, rise and fall settling
 * Each time constant is that of the settling tail, from 1% to 0.1% of the
 * swing left, which sets the charge error when the steering next moves:
 * 15 ns after a rise through the string, 5 ns after a fall to VQL.
-.param code=29
+.param trim=29
+.param offset=16
 
 * The 0.1% point of the tail is under 1 mV from the settled level.
 .option reltol=1e-4
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvql vql_source 0 0.3
-Rvql vql_source vql 50
-Vvsl vsl_source 0 0.985
-Rvsl vsl_source vsl 50
-Vvsh vsh_source 0 1.241
-Rvsh vsh_source vsh 50
+.include levels.spice
 
-* Trim code, static pins through 1 kohm
-Vtrim5 trim5_source 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vtrim4 trim4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
-Rtrim5 trim5_source t5 1k
-Rtrim4 trim4_source t4 1k
-Rtrim3 trim3_source t3 1k
-Rtrim2 trim2_source t2 1k
-Rtrim1 trim1_source t1 1k
-Rtrim0 trim0_source t0 1k
-
-* Offset trim code 16
-Voffset4 offset4_source 0 {vdd}
-Roffset4 offset4_source o4 1k
-Roffset3 0 o3 1k
-Roffset2 0 o2 1k
-Roffset1 0 o1 1k
-Roffset0 0 o0 1k
+* Trim code and offset code 16, static pins through 1 kohm
+.include codes.spice
 
 * Core idle: reset closed, steering on VREF, detector on IN
 Vreset reset_source 0 {vdd}
@@ -74,7 +44,7 @@ set num_threads=1
 option klu
 save top
 foreach trim 0 29 32 63
-  alterparam code = $trim
+  alterparam trim = $trim
   reset
   tran 20p 120n
   meas tran high find v(top) at=29n

@@ -7,29 +7,18 @@ Integrator reset switch of the core at full-scale input current
 * current flows through the T-switch to VA, so the switch resistance is
 * (V(IN) - V(VA)) / I at each polarity of the full-scale current.
 .param detector=4.8u
+.param offset=16
+.param trim=0
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvthp vthp_source 0 0.99
-Rvthp vthp_source vthp 50
-Vvthn vthn_source 0 0.81
-Rvthn vthn_source vthn 50
+.include levels.spice
+
+* Top plate through 1 kohm
 Vtop top_source 0 1.1
 Rtop top_source top 1k
 
 * Offset code 16, static pins through 1 kohm
-Voffset4 offset4_source 0 {vdd}
-Roffset4 offset4_source o4 1k
-Roffset3 0 o3 1k
-Roffset2 0 o2 1k
-Roffset1 0 o1 1k
-Roffset0 0 o0 1k
+.include codes.spice
 
 * Reset closed through the interface inverter, steering on VREF
 Vreset_n reset_n_source 0 0

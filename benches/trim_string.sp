@@ -7,44 +7,14 @@ Trim string current and top-plate source impedance at every code
 * levels with the pull-up on: string, mux and pull-up in series. The
 * capacitance is the one that, with this resistance, gives the impedance's
 * -3 dB frequency, so their product is the top-plate time constant.
-.param code=0
+.param trim=0
+.param offset=16
 
 * Supply, bias and levels through their bench impedances
-Vdd vdd_source 0 {vdd}
-Rdd vdd_source vdd 0.5
-Vbias bias_source 0 {vdd}
-Ibias bias_source ibias 10u
-Rbias bias_source ibias 10Meg
-Vvref vref_source 0 0.9
-Rvref vref_source vref 50
-Vvql vql_source 0 0.3
-Rvql vql_source vql 50
-Vvsl vsl_source 0 0.985
-Rvsl vsl_source vsl 50
-Vvsh vsh_source 0 1.241
-Rvsh vsh_source vsh 50
+.include levels.spice
 
-* Trim code, static pins through 1 kohm
-Vtrim5 trim5_source 0 {vdd*(floor(code/32)-2*floor(code/64))}
-Vtrim4 trim4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
-Rtrim5 trim5_source t5 1k
-Rtrim4 trim4_source t4 1k
-Rtrim3 trim3_source t3 1k
-Rtrim2 trim2_source t2 1k
-Rtrim1 trim1_source t1 1k
-Rtrim0 trim0_source t0 1k
-
-* Offset trim code 16
-Voffset4 offset4_source 0 {vdd}
-Roffset4 offset4_source o4 1k
-Roffset3 0 o3 1k
-Roffset2 0 o2 1k
-Roffset1 0 o1 1k
-Roffset0 0 o0 1k
+* Trim code and offset code 16, static pins through 1 kohm
+.include codes.spice
 
 * Core idle: reset closed, steering on VREF, detector on IN
 Vreset reset_source 0 {vdd}
@@ -88,7 +58,7 @@ set worst_c_code = 0
 set worst_tau = 0
 set worst_tau_code = 0
 foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  alterparam code = $trim
+  alterparam trim = $trim
   reset
   ac dec 40 10k 10G
   meas ac resistance find vm(top) at=10k
