@@ -67,10 +67,18 @@ signoff: logic
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-# Trim window against a window four times longer, outside CI
-.PHONY: trim-window
-trim-window: logic layout
-	signoff sim studies/trim_window.toml trim_window --corner tt --out build/trim_window
+# Trim's count readings against latched readings and a long record, at
+# every corner and mismatch sample, outside CI; figures in
+# build/trim_method.log, runs in build/trim_method
+# Mismatch samples run at tt only, as in signoff run.
+.PHONY: trim-method
+trim-method: logic layout
+	mkdir -p build
+	{ signoff sim studies/trim_method.toml trim_method --corner tt \
+		--out build/trim_method/tt -j $$(nproc) && \
+	  signoff sim studies/trim_method.toml trim_method --corner ss_cold,ff_hot --samples 0 \
+		--out build/trim_method/ends -j $$(nproc); } > build/trim_method.log 2>&1; \
+		status=$$?; cat build/trim_method.log; exit $$status
 
 # Input charge noise estimate by .noise, and the poly segment's noise,
 # outside CI; figures in build/noise.log, runs in build/noise

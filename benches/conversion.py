@@ -9,12 +9,13 @@ import measure
 import trim
 
 CURRENT = 1.2e-6
+ZERO_END = 1.2e-6
 
 
 def stimulus():
     return harness.Stimulus(
         tstop=6.6e-6,
-        current=[(0.0, 0.0), (1.2e-6, CURRENT), (4.2e-6, -CURRENT)],
+        current=[(0.0, 0.0), (ZERO_END, CURRENT), (4.2e-6, -CURRENT)],
         reset=[(0.1e-6, 0), (3.7e-6, 1), (4.1e-6, 0)],
         latches=[1.0e-6, 1.5e-6, 3.5e-6, 4.5e-6, 6.5e-6],
     )
@@ -22,7 +23,7 @@ def stimulus():
 
 def main():
     corner = harness.Corner.from_environment()
-    (code, offset), runs = trim.search(corner)
+    (code, offset), runs, _ = trim.search(corner)
     nominal = runs[(harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)]
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
@@ -30,16 +31,19 @@ def main():
     harness.print_figure("untrimmed_q_neg_fc", nominal.q_neg * 1e15)
 
     header = harness.header_text(corner)
-    nodes = harness.RECORD_NODES + ["vref"]
+    nodes = harness.RECORD_NODES + harness.SEQUENCE_NODES + ["vref"]
     bench = stimulus()
     record = harness.run(corner, "conversion", harness.channel_deck(corner, bench, code, nodes, header, offset=offset), bench.tstop)
     threshold = 0.5 * corner.vdd
     readings = harness.readings(record, threshold)
 
-    zero = [r for r in readings if r["time"] < 1.2e-6]
+    # Every count with zero input, up or down, not only the net count
+    zero = [r for r in readings if r["time"] < ZERO_END]
     if not zero:
         raise measure.MeasureError("no reading in the zero-input window")
-    harness.print_figure("zero_counts", abs(zero[-1]["count"]))
+    harness.print_figure("zero_net_count", zero[-1]["count"])
+    pulses = measure.steering_pulses(record["time"], record["xchannel.steer"], threshold, 0.0, ZERO_END)
+    harness.print_figure("zero_counts", pulses.size)
 
     start, stop = trim.ramp_window(1.2e-6, 1.0 / corner.fclk, CURRENT)
     cint = measure.integrator_capacitance(record["time"], record["va"], CURRENT, start, stop)

@@ -31,17 +31,17 @@ def full_scale_current(fclk):
 def stimulus(current):
     release = 50e-9
     return harness.Stimulus(
-        tstop=4.7e-6,
-        current=[(0.0, current), (2.35e-6, -current)],
+        tstop=4.45e-6,
+        current=[(0.0, current), (2.2e-6, -current)],
         reset=[(release, 0)],
-        latches=[0.25e-6, 2.25e-6, 2.6e-6, 4.6e-6],
+        latches=[0.1e-6, 2.1e-6, 2.35e-6, 4.35e-6],
     ), release
 
 
 def main():
     corner = harness.Corner.from_environment()
     logic = logic_power()
-    (code, offset), _ = trim.search(corner)
+    (code, offset), _, _ = trim.search(corner)
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
 
@@ -57,10 +57,10 @@ def main():
     cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
     harness.print_figure("cint_pf", cint * 1e12)
 
-    first, second = measure.reading_pair(readings, 0.2e-6, 2.35e-6)
+    first, second = measure.reading_pair(readings, 0.05e-6, 2.2e-6)
     harness.print_figure("error_pos_pct", measure.conversion_error_pct(current, first, second, cint))
     window_pos = (first["time"], second["time"])
-    first, second = measure.reading_pair(readings, 2.5e-6, 4.7e-6)
+    first, second = measure.reading_pair(readings, 2.25e-6, 4.45e-6)
     harness.print_figure("error_neg_pct", measure.conversion_error_pct(-current, first, second, cint))
     window_neg = (first["time"], second["time"])
 

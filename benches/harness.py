@@ -6,6 +6,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -18,18 +19,40 @@ from measure import COUNT_BITS, MeasureError
 NOMINAL_CODE = 29
 NOMINAL_OFFSET = 16
 OFFSET_BITS = 5
+CHANNEL_CELLS = "channel.spice"
 
-# Bench levels, the same at every corner
-LEVELS = {
-    "VREF": 0.90,
-    "VTHP": 0.99,
-    "VTHN": 0.81,
-    "VQL": 0.30,
-    "VSL": 0.985,
-    "VSH": 1.241,
-}
-LEVEL_OHMS = 50.0
-BIAS_CURRENT = 10e-6
+
+class SimulationError(Exception):
+    """An ngspice run that failed or left no usable record."""
+
+
+# Bench levels and their impedances, shared with every bench deck
+LEVELS_FILE = Path(__file__).resolve().parent / "levels.spice"
+LEVEL_NAMES = ("VREF", "VTHP", "VTHN", "VQL", "VSL", "VSH")
+
+
+def read_levels(text):
+    """The .param values of the levels file, by name."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in values:
+            raise SimulationError(f"levels file sets {name} twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"levels file: {name} = {value} is not a plain number") from None
+    missing = [f"level_{name.lower()}" for name in LEVEL_NAMES if f"level_{name.lower()}" not in values]
+    if missing:
+        raise SimulationError(f"levels file lacks {', '.join(missing)}")
+    return values
+
+
+LEVEL_VALUES = read_levels(LEVELS_FILE.read_text())
+LEVELS = {name: LEVEL_VALUES[f"level_{name.lower()}"] for name in LEVEL_NAMES}
 DETECTOR_FARADS = 10e-12
 DETECTOR_OHMS = 100.0
 CLOCK_OHMS = 50.0
@@ -38,6 +61,7 @@ RELEASE = 5e-9
 
 COUNT_NODES = [f"cnt{bit}" for bit in range(COUNT_BITS - 1, -1, -1)]
 RECORD_NODES = ["va", "clk", "latched", "vdd"] + COUNT_NODES
+SEQUENCE_NODES = ["xchannel.steer", "xchannel.pulseb"]
 
 # Every source that feeds the channel, the detector aside
 POWER_SOURCES = ["vdd", "bias", "vref", "vthp", "vthn", "vql", "vsl", "vsh", "clk", "rst",
@@ -52,11 +76,6 @@ def power_nodes():
 
 def power_pairs(record):
     return [(record[f"{name}_source"], record[f"v{name}#branch"]) for name in POWER_SOURCES]
-CHANNEL_CELLS = "channel.spice"
-
-
-class SimulationError(Exception):
-    """An ngspice run that failed or left no usable record."""
 
 
 @dataclass
@@ -118,15 +137,16 @@ def is_mismatch_sample(corner):
 
 @dataclass
 class Stimulus:
-    """Bench waveforms: detector current, RESET_A and LATCH."""
+    """Bench waveforms: detector current, RESET_A, LATCH and offset code."""
     tstop: float
     current: list = field(default_factory=lambda: [(0.0, 0.0)])
     reset: list = field(default_factory=list)
     latches: list = field(default_factory=list)
-    clock_stop: float = None
+    offsets: list = field(default_factory=list)
 
     def pwl(self, points):
-        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        text = " ".join(f"{t:.6g} {v}" if isinstance(v, str) else f"{t:.6g} {v:.6g}"
+                        for t, v in points)
         return f"pwl({text})"
 
     def current_source(self):
@@ -139,12 +159,16 @@ class Stimulus:
             level = value
         return self.pwl([(0.0, self.current[0][1])] + points)
 
-    def digital(self, changes, vdd, start=0):
-        points = [(0.0, start * vdd)]
+    def digital(self, changes, start=0):
+        """Levels 0 and 1 as 0 and {vdd}, so a control follows the run's supply."""
+        volts = {0: "0", 1: "{vdd}"}
+        if not changes:
+            return volts[start]
+        points = [(0.0, volts[start])]
         level = start
         for when, value in changes:
-            points.append((when, level * vdd))
-            points.append((when + EDGE, value * vdd))
+            points.append((when, volts[level]))
+            points.append((when + EDGE, volts[value]))
             level = value
         return self.pwl(points)
 
@@ -153,6 +177,17 @@ class Stimulus:
         for when in self.latches:
             changes += [(when, 1), (when + 2 * clock_period, 0)]
         return changes
+
+    def offset_bit(self, code, bit):
+        """One offset pin's changes from code, then the (time, code) steps."""
+        changes = []
+        level = (code >> bit) & 1
+        for when, step_code in self.offsets:
+            value = (step_code >> bit) & 1
+            if value != level:
+                changes.append((when, value))
+                level = value
+        return self.digital(changes, start=(code >> bit) & 1)
 
 
 def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NOMINAL_OFFSET):
@@ -165,48 +200,31 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NO
         f".include {corner.root / 'circuits' / CHANNEL_CELLS}",
         f'.model channel_logic d_cosim simulation="{corner.root}/build/logic/channel_cosim.so" delay=300p',
         "",
-        "* Supply and bias",
-        "Vvdd vdd_source 0 {vdd}",
-        "Rdd vdd_source vdd 0.5",
-        "Vbias bias_source 0 {vdd}",
-        f"Ibias bias_source ibias {BIAS_CURRENT:g}",
-        "Rbias bias_source ibias 10Meg",
+        "* Supply, bias and levels through their bench impedances",
+        f".include {LEVELS_FILE}",
         "",
-        "* Bench levels",
+        "* Trim code, static",
     ]
-    for name, value in LEVELS.items():
-        lines.append(f"V{name.lower()} {name.lower()}_source 0 {value:g}")
-        lines.append(f"R{name.lower()} {name.lower()}_source {name.lower()} {LEVEL_OHMS:g}")
-    lines += ["", "* Trim code, static"]
     for bit in range(6):
         level = "{vdd}" if (code >> bit) & 1 else "0"
         lines.append(f"Vtrim{bit} trim{bit}_source 0 {level}")
         lines.append(f"Rtrim{bit} trim{bit}_source t{bit} 1k")
-    lines += ["", "* Offset code, static"]
+    lines += ["", "* Offset code"]
     for bit in range(OFFSET_BITS):
-        level = "{vdd}" if (offset >> bit) & 1 else "0"
-        lines.append(f"Voffset{bit} offset{bit}_source 0 {level}")
+        lines.append(f"Voffset{bit} offset{bit}_source 0 {stimulus.offset_bit(offset, bit)}")
         lines.append(f"Roffset{bit} offset{bit}_source o{bit} 1k")
     clock = (f"pulse(0 {{vdd}} {period / 2:.6g} {EDGE:g} {EDGE:g} "
              f"{period / 2 - EDGE:.6g} {period:.6g})")
-    if stimulus.clock_stop is not None:
-        cycles = int(stimulus.clock_stop / period)
-        points = [(0.0, 0.0)]
-        for cycle in range(cycles):
-            rise = (cycle + 0.5) * period
-            points += [(rise, 0.0), (rise + EDGE, corner.vdd),
-                       (rise + period / 2, corner.vdd), (rise + period / 2 + EDGE, 0.0)]
-        clock = stimulus.pwl(points)
     lines += [
         "",
         "* Clock and bench controls, 200 ps edges",
         f"Vclk clk_source 0 {clock}",
         f"Rclk clk_source clk {CLOCK_OHMS:g}",
-        f"Vrst rst_source 0 {stimulus.digital([(RELEASE, 1)], corner.vdd)}",
+        f"Vrst rst_source 0 {stimulus.digital([(RELEASE, 1)])}",
         "Rrst rst_source rst_n 50",
-        f"Vreset reset_source 0 {stimulus.digital(stimulus.reset, corner.vdd, start=1)}",
+        f"Vreset reset_source 0 {stimulus.digital(stimulus.reset, start=1)}",
         "Rreset reset_source reset_a 50",
-        f"Vlatch latch_source 0 {stimulus.digital(stimulus.latch_changes(period), corner.vdd)}",
+        f"Vlatch latch_source 0 {stimulus.digital(stimulus.latch_changes(period))}",
         "Rlatch latch_source latch 50",
         "",
         "* Detector: current source and its capacitance, 100 ohm to IN",
@@ -298,13 +316,26 @@ def readings(record, threshold):
         raise MeasureError(f"record lacks {missing}") from None
 
 
+def count_readings(record, threshold):
+    """A reading at every count of a channel record saved with SEQUENCE_NODES."""
+    from measure import count_readings as readings_of_counts
+    try:
+        return readings_of_counts(record["time"], record["xchannel.steer"], record["xchannel.pulseb"],
+                                  record["clk"], record["va"], threshold)
+    except KeyError as missing:
+        raise MeasureError(f"record lacks {missing}") from None
+
+
 def bench_main(name, main):
-    """Run a bench's main; a failed simulation or measurement exits non-zero."""
+    """Run a bench's main; a failed simulation or measurement exits non-zero.
+    The CPU time of its finished simulations is printed for the CI split."""
     try:
         main()
     except (SimulationError, MeasureError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("cpu_s", children.ru_utime + children.ru_stime)
 
 
 def print_figure(name, value, digits=4):

@@ -103,6 +103,60 @@ def latched_readings(time, latched, clock, va, count_bits, threshold):
     return readings
 
 
+def steering_pulses(time, steer, threshold, start=-math.inf, stop=math.inf):
+    """Rise times of the steering select between start and stop: one a count,
+    up or down."""
+    rises = crossings(time, steer, threshold)
+    return rises[(rises >= start) & (rises <= stop)]
+
+
+def count_readings(time, steer, pulse_n, clock, va, threshold, settle_clocks=3):
+    """A reading at every count, from the waveforms of the steering select,
+    the pulse select and VA.
+
+    A count is one rise of the steering select. It is a -1 count where the
+    pulse select is already high then, a +1 count where it is still low. Its
+    charge edge is the next rising clock edge, and its reading is VA at the
+    rising clock edge settle_clocks later, where COUNT would load, with the
+    signed count up to and including it. Every reading of one polarity thus
+    stands at the same state of its own count, and the summing node's
+    settling after the charge edge drops out of a difference of two.
+    """
+    time, steer, pulse_n, clock, va = _arrays(time, steer, pulse_n, clock, va)
+    edges = crossings(time, clock, threshold)
+    readings = []
+    count = 0
+    for rise in steering_pulses(time, steer, threshold):
+        later = edges[edges > rise]
+        if later.size <= settle_clocks:
+            break
+        sign = -1 if value_at(time, pulse_n, rise) > threshold else 1
+        count += sign
+        edge = later[settle_clocks]
+        readings.append({"time": float(edge), "charge_edge": float(later[0]), "sign": sign,
+                         "count": count, "va": value_at(time, va, edge)})
+    return readings
+
+
+def segment_pair(readings, sign, start, stop):
+    """First and last reading of one polarity between start and stop."""
+    inside = [r for r in readings if r["sign"] == sign and start <= r["time"] <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two {'+1' if sign > 0 else '-1'} counts "
+                           f"between {start:.4g} and {stop:.4g} s")
+    return inside[0], inside[-1]
+
+
+def check_counts(readings, first, second):
+    """COUNT between two latched readings must step by the signed counts
+    whose charge edges lie between their loading edges."""
+    counted = sum(r["sign"] for r in readings if first["time"] < r["charge_edge"] < second["time"])
+    if second["count"] - first["count"] != counted:
+        raise MeasureError(f"COUNT stepped by {second['count'] - first['count']} between "
+                           f"{first['time']:.4g} and {second['time']:.4g} s, "
+                           f"the steering select by {counted}")
+
+
 def reading_pair(readings, start, stop):
     """First reading after start and last reading before stop."""
     inside = [r for r in readings if start <= r["time"] <= stop]
@@ -176,14 +230,14 @@ def offset_code(offset, q_pos, q_neg, step=OFFSET_STEP):
     return min(max(wanted, 0), OFFSET_CODES - 1)
 
 
-def offset_step(first, second, nominal=OFFSET_STEP, least_codes=3):
-    """Change of Q+ - Q- per offset code, from two runs where they are far
-    enough apart in code, else the nominal step; held within a factor of 2."""
-    if first is None or abs(second.offset - first.offset) < least_codes:
-        return nominal
-    slope = (((second.q_pos - second.q_neg) - (first.q_pos - first.q_neg))
-             / (second.offset - first.offset))
-    return min(max(slope, 0.5 * nominal), 2.0 * nominal)
+def lever_step(q_neg, q_neg_lever, codes, nominal=OFFSET_STEP):
+    """Change of Q+ - Q- per offset code, from Q- before and after the code
+    moved by codes at one gain code: Q- = Qc - e falls as e rises. Held
+    within a factor of 2 of the nominal step."""
+    if codes == 0:
+        raise MeasureError("the offset lever moved no code")
+    step = -2.0 * (q_neg_lever - q_neg) / codes
+    return min(max(step, 0.5 * nominal), 2.0 * nominal)
 
 
 def error_pct(charge_per_count, target=QUANTUM):
@@ -215,11 +269,6 @@ def average_power(time, pairs, start, stop):
         total -= voltage[window] * current[window]
     span = time[window][-1] - time[window][0]
     return float(np.trapezoid(total, time[window]) / span)
-
-
-def drift_current(time, va, cint, start, stop):
-    """Current into the summing node from the drift of VA: -Cint dVA/dt."""
-    return -cint * _slope(time, va, start, stop)
 
 
 # Model windows and the tester's figures

@@ -13,7 +13,6 @@ import measure
 import trim
 
 FULL_SCALE_CURRENT = 4.8e-6
-FULL_SCALE_WINDOW = 0.5e-6
 
 
 def drift_conditions(environment):
@@ -41,10 +40,11 @@ def worse_polarity_pct(run):
 def main():
     corner = harness.Corner.from_environment()
     drift = drift_conditions(os.environ)
-    (code, offset), runs = trim.search(corner)
+    (code, offset), runs, step = trim.search(corner)
     nominal = runs[(harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)]
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
+    harness.print_figure("offset_step_fc", step * 1e15)
     harness.print_figure("untrimmed_error_pct",
                          measure.error_pct(0.5 * (nominal.q_pos + nominal.q_neg)))
     harness.print_figure("untrimmed_asymmetry_pct",
@@ -53,24 +53,25 @@ def main():
     if drift:
         drift_figures(corner, code, offset, drift)
     else:
-        condition_figures(corner, code, offset, runs)
+        condition_figures(corner, code, offset, runs, step)
 
 
-def condition_figures(corner, code, offset, runs):
+def condition_figures(corner, code, offset, runs, step):
     """Q+ and Q- at the row's temperature and supply, and at full scale."""
-    # The trim runs already hold the final codes at the trim condition.
+    # A full trim run at the final codes and the trim condition serves.
     at_trim = (corner.temp, corner.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
+    trimmed = runs.get((code, offset))
     header = harness.header_text(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
         measured = None
-        if not (at_trim and (code, offset) in runs):
+        if not (at_trim and trimmed and trimmed.readings == trim.READINGS):
             measured = pool.submit(trim.measure_quanta, corner, "quantum", code, offset, header)
         # Mismatch samples skip the full-scale run to save time.
         full_scale = None
         if not harness.is_mismatch_sample(corner):
             full_scale = pool.submit(trim.measure_quanta, corner, "full_scale", code, offset, header,
-                                     FULL_SCALE_CURRENT, FULL_SCALE_WINDOW)
-        run = measured.result() if measured else runs[(code, offset)]
+                                     FULL_SCALE_CURRENT)
+        run = measured.result() if measured else trimmed
         full_scale = full_scale.result() if full_scale else None
 
     error_pos = measure.error_pct(run.q_pos)
@@ -78,6 +79,7 @@ def condition_figures(corner, code, offset, runs):
     harness.print_figure("q_pos_fc", run.q_pos * 1e15, 6)
     harness.print_figure("q_neg_fc", run.q_neg * 1e15, 6)
     harness.print_figure("asymmetry_pct", error_pos - error_neg)
+    harness.print_figure("asymmetry_steps", (run.q_pos - run.q_neg) / step)
     harness.print_figure("error_pct", measure.worse([error_pos, error_neg]))
     if full_scale is not None:
         harness.print_figure("q_full_scale_pos_fc", full_scale.q_pos * 1e15, 6)

@@ -15,11 +15,21 @@ TRIM_CURRENT = 2.4e-6
 RAMP_SWING = 0.06
 TRIM_STEPS = 2
 
-# Quantum run: reset release, then +I and -I windows each read by two latches
+# Quantum run timing. Each polarity lasts long enough for READINGS counts
+# at the slowest count of the trim range, with the largest Cint. The first
+# trim run only brings the codes near their final values, and reads two.
 RELEASE = 50e-9
-FIRST_LATCH = 0.3e-6
-WINDOW = 0.5e-6
-SETTLE = 0.1e-6
+READINGS = 3
+FIRST_READINGS = 2
+SLOWEST_QUANTUM = 1.2 * measure.QUANTUM
+LARGEST_CINT = 2.3e-12
+WINDOW_SWING = 0.19
+LATENCY_CLOCKS = 3
+SETTLE_CLOCKS = 3
+
+# The second trim run moves the offset code by OFFSET_LEVER codes while the
+# negative input goes on, and reads the offset step from the change of Q-.
+OFFSET_LEVER = 8
 
 
 @dataclass
@@ -29,6 +39,34 @@ class QuantumRun:
     q_pos: float
     q_neg: float
     cint: float
+    readings: int
+    offset_step: float = None
+
+
+@dataclass
+class Plan:
+    """Times of one quantum run: +I until turn, then -I until stop, and -I
+    at the lever code until lever_stop where the run has a lever."""
+    current: float
+    turn: float
+    stop: float
+    lever_stop: float
+    settle: float
+
+    @classmethod
+    def for_current(cls, current, clock_period, readings=READINGS):
+        count = SLOWEST_QUANTUM / current
+        ramp = WINDOW_SWING * LARGEST_CINT / current
+        latency = LATENCY_CLOCKS * clock_period
+        settle = SETTLE_CLOCKS * clock_period
+        counts = (readings - 1) * count + settle + clock_period
+        turn = RELEASE + 0.5 * ramp + latency + counts
+        stop = turn + ramp + latency + counts
+        lever_stop = stop + settle + count + counts
+        return cls(current, turn, stop, lever_stop, settle)
+
+    def end(self, lever):
+        return (self.lever_stop if lever else self.stop) + 2 * self.settle
 
 
 def ramp_window(release, clock_period, current, cint_nominal=2e-12):
@@ -37,60 +75,72 @@ def ramp_window(release, clock_period, current, cint_nominal=2e-12):
     return start, start + RAMP_SWING * cint_nominal / abs(current)
 
 
-def quantum_stimulus(current=TRIM_CURRENT, window=WINDOW):
-    """+I then -I, each with two latches one window apart."""
-    turn = FIRST_LATCH + window + SETTLE
-    second = turn + FIRST_LATCH
-    stop = second + window + SETTLE
-    stimulus = harness.Stimulus(
-        tstop=stop,
-        current=[(0.0, current), (turn, -current)],
+def lever_code(offset):
+    return offset + OFFSET_LEVER if offset + OFFSET_LEVER < measure.OFFSET_CODES else offset - OFFSET_LEVER
+
+
+def quantum_stimulus(plan, offset, lever, clock_period):
+    """+I, then -I, then -I at the lever code; one latch at the end."""
+    end = plan.end(lever)
+    return harness.Stimulus(
+        tstop=end,
+        current=[(0.0, plan.current), (plan.turn, -plan.current)],
         reset=[(RELEASE, 0)],
-        latches=[FIRST_LATCH, FIRST_LATCH + window, second, second + window],
+        latches=[end - 10 * clock_period],
+        offsets=[(plan.stop, lever_code(offset))] if lever else [],
     )
-    windows = {"pos": (RELEASE, turn), "neg": (turn, stop)}
-    return stimulus, windows
 
 
-def measure_quanta(corner, name, code, offset, header, current=TRIM_CURRENT, window=WINDOW):
-    """Q+ and Q- at one pair of codes, from counts and residual between LATCHED edges."""
+def measure_quanta(corner, name, code, offset, header, current=TRIM_CURRENT, lever=False,
+                   readings=READINGS):
+    """Q+ and Q- at one pair of codes, from the counts of each polarity read
+    at their own loading edges, and the offset step where the run has a lever."""
     period = 1.0 / corner.fclk
-    stimulus, windows = quantum_stimulus(current, window)
-    deck = harness.channel_deck(corner, stimulus, code, harness.RECORD_NODES, header, offset=offset)
+    plan = Plan.for_current(current, period, readings)
+    stimulus = quantum_stimulus(plan, offset, lever, period)
+    nodes = harness.RECORD_NODES + harness.SEQUENCE_NODES
+    deck = harness.channel_deck(corner, stimulus, code, nodes, header, offset=offset)
     record = harness.run(corner, name, deck, stimulus.tstop)
     threshold = 0.5 * float(record["vdd"].mean())
-    readings = harness.readings(record, threshold)
-    start, stop = ramp_window(RELEASE, period, current)
-    cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
-    first, second = measure.reading_pair(readings, *windows["pos"])
-    q_pos = measure.quantum(current, first, second, cint)
-    first, second = measure.reading_pair(readings, *windows["neg"])
-    q_neg = measure.quantum(-current, first, second, cint)
-    return QuantumRun(code, offset, q_pos, q_neg, cint)
+
+    counts = harness.count_readings(record, threshold)
+    latched = harness.readings(record, threshold)
+    if len(latched) != 1:
+        raise measure.MeasureError(f"{name}: {len(latched)} latched readings, expected 1")
+    measure.check_counts(counts, {"time": 0.0, "count": 0}, latched[0])
+
+    cint = measure.integrator_capacitance(record["time"], record["va"], current,
+                                          *ramp_window(RELEASE, period, current))
+    q_pos = measure.quantum(current, *measure.segment_pair(counts, 1, 0.0, plan.turn), cint)
+    q_neg = measure.quantum(-current, *measure.segment_pair(counts, -1, plan.turn, plan.stop), cint)
+    step = None
+    if lever:
+        pair = measure.segment_pair(counts, -1, plan.stop + plan.settle, plan.lever_stop)
+        q_lever = measure.quantum(-current, *pair, cint)
+        step = measure.lever_step(q_neg, q_lever, lever_code(offset) - offset)
+    return QuantumRun(code, offset, q_pos, q_neg, cint, readings, step)
+
+
+def next_codes(run, step):
+    levels = harness.LEVELS
+    return (measure.trim_code(run.code, run.q_pos, run.q_neg, levels["VSL"], levels["VSH"], levels["VQL"]),
+            measure.offset_code(run.offset, run.q_pos, run.q_neg, step))
 
 
 def search(corner):
-    """Measure at the nominal codes, step both codes by their laws, then
-    measure at the new codes and step once more from them.
+    """Measure briefly at the nominal codes and step both codes by their
+    laws with the nominal offset step, then measure at the new codes with
+    the offset lever and step once more with the offset step measured there.
 
     The second step takes out what the linear law of the string misses at
     the ends of the range, where the bench source resistance of VSL and VSH
-    bends it, and what the nominal offset step misses at the corner.
-    Returns the final codes and the runs at the trim condition by codes.
+    bends it. Its offset step is read at one gain code, never across two.
+    Returns the final codes, the runs by codes and the measured offset step.
     """
     header = harness.header_text(corner, temp=TRIM_TEMP, vdd=TRIM_VDD)
-    levels = harness.LEVELS
-    runs = {}
-    codes = (harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)
-    previous = None
-    for step in range(TRIM_STEPS):
-        run = measure_quanta(corner, f"trim{step}", *codes, header)
-        runs[codes] = run
-        offset_step = measure.offset_step(previous, run)
-        codes = (measure.trim_code(run.code, run.q_pos, run.q_neg,
-                                   levels["VSL"], levels["VSH"], levels["VQL"]),
-                 measure.offset_code(run.offset, run.q_pos, run.q_neg, offset_step))
-        previous = run
-        if codes in runs:
-            break
-    return codes, runs
+    first = measure_quanta(corner, "trim0", harness.NOMINAL_CODE, harness.NOMINAL_OFFSET, header,
+                           readings=FIRST_READINGS)
+    codes = next_codes(first, measure.OFFSET_STEP)
+    second = measure_quanta(corner, "trim1", *codes, header, lever=True)
+    runs = {(first.code, first.offset): first, codes: second}
+    return next_codes(second, second.offset_step), runs, second.offset_step

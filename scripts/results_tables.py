@@ -26,7 +26,7 @@ SOURCES = {
     "conversion":   "channel, extracted core",
     "full_scale":   "channel, extracted core",
     "quantum":      "channel, extracted core",
-    "leakage":      "channel, extracted core",
+    "leakage":      "channel analog blocks, extracted core, operating point",
     "loop_gain":    "extracted core",
     "ota":          "extracted core",
     "offset_dac":   "extracted core",

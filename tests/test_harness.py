@@ -110,3 +110,63 @@ def test_run_fails_on_a_broken_deck(tmp_path):
                                   "tran simulation(s) aborted", "Error: no such vector x"])
 def test_failure_words(line):
     assert harness.FAILURE_WORDS.search(line)
+
+
+# Bench controls follow the run's supply
+def test_controls_swing_to_the_supply_parameter():
+    stimulus = harness.Stimulus(tstop=1e-6, reset=[(50e-9, 0)], latches=[0.5e-6])
+    reset = stimulus.digital(stimulus.reset, start=1)
+    assert reset == "pwl(0 {vdd} 5e-08 {vdd} 5.02e-08 0)"
+    latch = stimulus.digital(stimulus.latch_changes(10e-9))
+    assert latch.startswith("pwl(0 0 5e-07 0 5.002e-07 {vdd}")
+    assert "1.8" not in latch
+
+
+def test_offset_pins_step_with_the_code():
+    stimulus = harness.Stimulus(tstop=1e-6, offsets=[(0.5e-6, 24)])
+    # 16 to 24: bit 3 rises, bit 4 stays high, the others stay low
+    assert stimulus.offset_bit(16, 3) == "pwl(0 0 5e-07 0 5.002e-07 {vdd})"
+    assert stimulus.offset_bit(16, 4) == "{vdd}"
+    assert stimulus.offset_bit(16, 0) == "0"
+    # 24 to 16 the other way
+    stimulus = harness.Stimulus(tstop=1e-6, offsets=[(0.5e-6, 16)])
+    assert stimulus.offset_bit(24, 3) == "pwl(0 {vdd} 5e-07 {vdd} 5.002e-07 0)"
+
+
+# Levels file
+LEVELS_TEXT = """* levels
+.param level_vref = 0.90
+.param level_vthp = 0.99
+.param level_vthn = 0.81
+.param level_vql  = 0.30
+.param level_vsl  = 0.985
+.param level_vsh  = 1.241
+.param level_ohms = 50
+Vvref vref_source 0 {level_vref}
+"""
+
+
+def test_levels_read_as_numbers():
+    values = harness.read_levels(LEVELS_TEXT)
+    assert values["level_vsl"] == pytest.approx(0.985)
+    assert values["level_vsh"] == pytest.approx(1.241)
+    assert values["level_ohms"] == 50
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".param level_vql  = 0.30\n", ""),
+    lambda text: text.replace("0.30", "300m"),
+    lambda text: text + ".param level_vref = 0.95\n",
+])
+def test_levels_missing_garbled_or_repeated_fail(change):
+    with pytest.raises(harness.SimulationError):
+        harness.read_levels(change(LEVELS_TEXT))
+
+
+def test_project_levels_and_deck_include():
+    assert harness.LEVELS["VQL"] == pytest.approx(0.30)
+    assert harness.LEVELS["VSH"] > harness.LEVELS["VSL"] > harness.LEVELS["VREF"]
+    corner = harness.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), Path("."))
+    deck = harness.channel_deck(corner, harness.Stimulus(tstop=1e-6), 29, ["va"], "* header")
+    assert f".include {harness.LEVELS_FILE}" in deck
+    assert "Vvref" not in deck

@@ -158,15 +158,6 @@ def test_integrator_capacitance_rejects_wrong_direction():
         measure.integrator_capacitance(time, va, 1.2e-6, 10e-9, 90e-9)
 
 
-def test_drift_current_sign():
-    time = np.linspace(0, 50e-6, 501)
-    # 20 pA into the summing node makes VA fall 10 uV/us on 2 pF.
-    va = 0.9 - 20e-12 / 2e-12 * time
-    assert measure.drift_current(time, va, 2e-12, 10e-6, 50e-6) == pytest.approx(20e-12)
-    va = 0.9 + 20e-12 / 2e-12 * time
-    assert measure.drift_current(time, va, 2e-12, 10e-6, 50e-6) == pytest.approx(-20e-12)
-
-
 # Trim search
 LEVELS = dict(vsl=0.985, vsh=1.241, vql=0.30)
 
@@ -253,25 +244,79 @@ def test_average_power_rejects_nan():
         measure.average_power(time, [(np.full(11, 1.8), current)], 0, 1e-6)
 
 
-# Offset step from two runs
-class Run:
-    def __init__(self, offset, q_pos, q_neg):
-        self.offset, self.q_pos, self.q_neg = offset, q_pos, q_neg
+# Offset step from the lever
+def test_lever_step_known_answer_both_directions():
+    # Q- falls by 0.6 fC over 8 codes up: Q+ - Q- rises 0.15 fC a code.
+    assert measure.lever_step(200.0e-15, 199.4e-15, 8) == pytest.approx(0.15e-15)
+    assert measure.lever_step(199.4e-15, 200.0e-15, -8) == pytest.approx(0.15e-15)
 
 
-def test_offset_step_from_two_runs_in_both_orders():
-    # Q+ - Q- moves by 0.9 fC over 6 codes: 0.15 fC a code.
-    low, high = Run(16, 199.6e-15, 200.3e-15), Run(22, 200.1e-15, 199.9e-15)
-    assert measure.offset_step(low, high) == pytest.approx(0.15e-15)
-    assert measure.offset_step(high, low) == pytest.approx(0.15e-15)
+def test_lever_step_sign_and_size_held():
+    # A step of the wrong sign or four times too large is not believed.
+    assert measure.lever_step(199.4e-15, 200.0e-15, 8) == pytest.approx(0.5 * measure.OFFSET_STEP)
+    assert measure.lever_step(200.0e-15, 197.6e-15, 8) == pytest.approx(2 * measure.OFFSET_STEP)
 
 
-def test_offset_step_nominal_when_codes_are_close_or_first_run():
-    assert measure.offset_step(None, Run(16, 200e-15, 200e-15)) == measure.OFFSET_STEP
-    assert measure.offset_step(Run(16, 199e-15, 201e-15), Run(18, 201e-15, 199e-15)) == measure.OFFSET_STEP
+def test_lever_step_needs_a_code_change():
+    with pytest.raises(MeasureError):
+        measure.lever_step(200e-15, 199e-15, 0)
 
 
-def test_offset_step_held_within_a_factor_of_two():
-    # A slope of the wrong sign or ten times too large is not believed.
-    assert measure.offset_step(Run(16, 201e-15, 199e-15), Run(22, 199e-15, 201e-15)) == pytest.approx(0.5 * measure.OFFSET_STEP)
-    assert measure.offset_step(Run(16, 199e-15, 201e-15), Run(22, 202e-15, 198e-15)) == pytest.approx(2 * measure.OFFSET_STEP)
+# Readings at every count
+def sequence_record(counts, period=10e-9, settle=3):
+    """Clock, steering and pulse selects, and VA stepping 0.1 V at each charge
+    edge; counts holds (decision cycle, sign)."""
+    time = np.arange(0, 80 * period, 0.05e-9)
+    clock = np.where((time % period) >= period / 2, 1.8, 0.0)
+    steer = np.zeros_like(time)
+    pulse_n = np.zeros_like(time)
+    va = np.full_like(time, 0.9)
+    for cycle, sign in counts:
+        decision = (cycle + 0.5) * period
+        steer[(time >= decision + 0.5 * period + 1e-9) & (time < decision + 2.5 * period)] = 1.8
+        if sign < 0:
+            pulse_n[(time >= decision + 0.3e-9) & (time < decision + period)] = 1.8
+        va[time >= decision + period] += 0.1 * sign
+    return time, steer, pulse_n, clock, va
+
+
+def test_count_readings_sign_index_and_edge():
+    time, steer, pulse_n, clock, va = sequence_record([(4, 1), (14, 1), (30, -1)])
+    readings = measure.count_readings(time, steer, pulse_n, clock, va, 0.9)
+    assert [r["sign"] for r in readings] == [1, 1, -1]
+    assert [r["count"] for r in readings] == [1, 2, 1]
+    # Charge edge one clock after the decision, reading three clocks later
+    assert readings[0]["charge_edge"] == pytest.approx(5.5 * 10e-9, abs=0.1e-9)
+    assert readings[0]["time"] == pytest.approx(8.5 * 10e-9, abs=0.1e-9)
+    assert readings[0]["va"] == pytest.approx(1.0)
+    assert readings[2]["va"] == pytest.approx(1.0)
+
+
+def test_count_readings_fail_on_garbled_waveform():
+    time, steer, pulse_n, clock, va = sequence_record([(4, 1)])
+    steer[100] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.count_readings(time, steer, pulse_n, clock, va, 0.9)
+    with pytest.raises(MeasureError):
+        measure.count_readings(time, steer[:-1], pulse_n, clock, va, 0.9)
+
+
+def test_segment_pair_keeps_one_polarity_inside_window():
+    readings = [{"time": t, "charge_edge": t - 30e-9, "sign": s, "count": c, "va": 0.9}
+                for t, s, c in [(100e-9, 1, 1), (200e-9, 1, 2), (300e-9, 1, 3),
+                                (420e-9, 1, 4), (500e-9, -1, 3), (600e-9, -1, 2)]]
+    first, last = measure.segment_pair(readings, 1, 0, 350e-9)
+    assert (first["count"], last["count"]) == (1, 3)
+    first, last = measure.segment_pair(readings, -1, 400e-9, 700e-9)
+    assert (first["count"], last["count"]) == (3, 2)
+    with pytest.raises(MeasureError):
+        measure.segment_pair(readings, -1, 0, 550e-9)
+
+
+def test_check_counts_against_latched_step():
+    readings = [{"charge_edge": t, "sign": s} for t, s in [(10e-9, 1), (20e-9, 1), (40e-9, -1), (90e-9, 1)]]
+    measure.check_counts(readings, {"time": 0.0, "count": 0}, {"time": 50e-9, "count": 1})
+    with pytest.raises(MeasureError):
+        measure.check_counts(readings, {"time": 0.0, "count": 0}, {"time": 50e-9, "count": 2})
+    with pytest.raises(MeasureError):
+        measure.check_counts(readings, {"time": 0.0, "count": 0}, {"time": 50e-9, "count": -1})

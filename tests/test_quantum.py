@@ -30,13 +30,39 @@ def test_drift_lists_missing_or_garbled_fail(environment):
         quantum.drift_conditions(environment)
 
 
-def test_quantum_stimulus_windows_hold_two_latches_each():
-    stimulus, windows = trim.quantum_stimulus(window=0.5e-6)
-    (turn, _), = [change for change in stimulus.current[1:]]
-    assert stimulus.current[0][1] > 0 and stimulus.current[1][1] < 0
-    for start, stop in windows.values():
-        inside = [latch for latch in stimulus.latches if start <= latch <= stop]
-        assert len(inside) == 2
-        assert inside[1] - inside[0] == pytest.approx(0.5e-6)
-    assert windows["pos"][1] == pytest.approx(turn)
-    assert stimulus.tstop >= max(stimulus.latches) + 2 * 10e-9
+@pytest.mark.parametrize("current", [trim.TRIM_CURRENT, quantum.FULL_SCALE_CURRENT])
+def test_quantum_plan_fits_three_slowest_counts_a_polarity(current):
+    period = 10e-9
+    plan = trim.Plan.for_current(current, period)
+    count = trim.SLOWEST_QUANTUM / current
+    assert trim.RELEASE < plan.turn < plan.stop < plan.lever_stop
+    assert plan.turn - trim.RELEASE > 2 * count + plan.settle
+    assert plan.stop - plan.turn > 2 * count + plan.settle
+    assert plan.lever_stop - plan.stop > 3 * count + plan.settle
+
+
+def test_quantum_plan_known_answer():
+    # 2.4 uA: counts of 100 ns, a full window swing of 182 ns
+    plan = trim.Plan.for_current(2.4e-6, 10e-9)
+    assert plan.turn == pytest.approx(411.0e-9, abs=0.1e-9)
+    assert plan.stop == pytest.approx(863.1e-9, abs=0.1e-9)
+    assert plan.lever_stop == pytest.approx(1233.1e-9, abs=0.1e-9)
+
+
+def test_quantum_stimulus_turns_once_and_latches_at_the_end():
+    period = 10e-9
+    plan = trim.Plan.for_current(trim.TRIM_CURRENT, period)
+    stimulus = trim.quantum_stimulus(plan, 16, False, period)
+    assert stimulus.current == [(0.0, trim.TRIM_CURRENT), (plan.turn, -trim.TRIM_CURRENT)]
+    assert stimulus.offsets == []
+    (latch,) = stimulus.latches
+    assert plan.turn < latch and latch + 6 * period < stimulus.tstop
+
+
+@pytest.mark.parametrize("offset, lever", [(16, 24), (23, 31), (24, 16), (31, 23)])
+def test_lever_code_stays_in_range(offset, lever):
+    period = 10e-9
+    plan = trim.Plan.for_current(trim.TRIM_CURRENT, period)
+    stimulus = trim.quantum_stimulus(plan, offset, True, period)
+    assert stimulus.offsets == [(plan.stop, lever)]
+    assert stimulus.tstop > plan.lever_stop
