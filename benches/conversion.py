@@ -9,15 +9,18 @@ import measure
 import trim
 
 CURRENT = 1.2e-6
-ZERO_END = 1.2e-6
+ZERO_END = 0.6e-6
+RESET = (2.9e-6, 3.3e-6)
+NEGATIVE = 3.4e-6
+STOP = 5.65e-6
 
 
 def stimulus():
     return harness.Stimulus(
-        tstop=6.6e-6,
-        current=[(0.0, 0.0), (ZERO_END, CURRENT), (4.2e-6, -CURRENT)],
-        reset=[(0.1e-6, 0), (3.7e-6, 1), (4.1e-6, 0)],
-        latches=[1.0e-6, 1.5e-6, 3.5e-6, 4.5e-6, 6.5e-6],
+        tstop=STOP,
+        current=[(0.0, 0.0), (ZERO_END, CURRENT), (NEGATIVE, -CURRENT)],
+        reset=[(0.1e-6, 0), (RESET[0], 1), (RESET[1], 0)],
+        latches=[0.5e-6, 0.75e-6, 2.75e-6, 3.55e-6, 5.55e-6],
     )
 
 
@@ -45,18 +48,19 @@ def main():
     pulses = measure.steering_pulses(record["time"], record["xchannel.steer"], threshold, 0.0, ZERO_END)
     harness.print_figure("zero_counts", pulses.size)
 
-    start, stop = trim.ramp_window(1.2e-6, 1.0 / corner.fclk, CURRENT)
+    start, stop = trim.ramp_window(ZERO_END, 1.0 / corner.fclk, CURRENT)
     cint = measure.integrator_capacitance(record["time"], record["va"], CURRENT, start, stop)
     harness.print_figure("cint_pf", cint * 1e12)
 
-    first, second = measure.reading_pair(readings, 1.2e-6, 3.7e-6)
+    first, second = measure.reading_pair(readings, ZERO_END, RESET[0])
     harness.print_figure("error_pos_pct", measure.conversion_error_pct(CURRENT, first, second, cint))
 
-    reset_offset = (measure.value_at(record["time"], record["va"], 4.05e-6)
-                    - measure.value_at(record["time"], record["vref"], 4.05e-6))
+    closed = RESET[1] - 50e-9
+    reset_offset = (measure.value_at(record["time"], record["va"], closed)
+                    - measure.value_at(record["time"], record["vref"], closed))
     harness.print_figure("reset_offset_mv", reset_offset * 1e3)
 
-    first, second = measure.reading_pair(readings, 4.2e-6, 6.6e-6)
+    first, second = measure.reading_pair(readings, NEGATIVE, STOP)
     harness.print_figure("error_neg_pct", measure.conversion_error_pct(-CURRENT, first, second, cint))
 
 

@@ -145,7 +145,7 @@ class Stimulus:
     offsets: list = field(default_factory=list)
 
     def pwl(self, points):
-        text = " ".join(f"{t:.6g} {v}" if isinstance(v, str) else f"{t:.6g} {v:.6g}"
+        text = " ".join(f"{t:.9g} {v}" if isinstance(v, str) else f"{t:.9g} {v:.6g}"
                         for t, v in points)
         return f"pwl({text})"
 
@@ -245,7 +245,7 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NO
         "set wr_vecnames",
         "option numdgt=12",
         f"save {' '.join(saves)}",
-        f"tran 1n {stimulus.tstop:.6g} 0 {max_step:.6g}",
+        f"tran 1n {stimulus.tstop:.12g} 0 {max_step:.6g}",
         f"wrdata record.txt {' '.join(saves)}",
         "quit",
         ".endc",

@@ -14,6 +14,10 @@ import trim
 
 FULL_SCALE_CURRENT = 4.8e-6
 
+# One count a polarity at each drift pairing: about 0.03% of scatter
+# against the 1.5% limit.
+DRIFT_READINGS = 2
+
 
 def drift_conditions(environment):
     """Pairings of SIGNOFF_DRIFT_TEMPS and SIGNOFF_DRIFT_VDDS, or none if both are unset."""
@@ -91,7 +95,7 @@ def drift_figures(corner, code, offset, drift):
     """Worse polarity at every pairing of drift temperature and supply, run side by side."""
     with ThreadPoolExecutor(max_workers=len(drift)) as pool:
         futures = [pool.submit(trim.measure_quanta, corner, f"drift_{temp:g}C_{vdd:g}V", code, offset,
-                               harness.header_text(corner, temp=temp, vdd=vdd))
+                               harness.header_text(corner, temp=temp, vdd=vdd), readings=DRIFT_READINGS)
                    for temp, vdd in drift]
         drift_runs = [future.result() for future in futures]
     errors = []

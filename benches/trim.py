@@ -16,20 +16,24 @@ RAMP_SWING = 0.06
 TRIM_STEPS = 2
 
 # Quantum run timing. Each polarity lasts long enough for READINGS counts
-# at the slowest count of the trim range, with the largest Cint. The first
-# trim run only brings the codes near their final values, and reads two.
+# at the slowest count, with the largest Cint. Runs at the nominal codes
+# allow for the whole trim range, runs near the trimmed codes for 5%. The
+# first trim run only brings the codes near their final values, and reads two.
 RELEASE = 50e-9
 READINGS = 3
 FIRST_READINGS = 2
 SLOWEST_QUANTUM = 1.2 * measure.QUANTUM
+TRIMMED_QUANTUM = 1.05 * measure.QUANTUM
 LARGEST_CINT = 2.3e-12
 WINDOW_SWING = 0.19
 LATENCY_CLOCKS = 3
 SETTLE_CLOCKS = 3
 
 # The second trim run moves the offset code by OFFSET_LEVER codes while the
-# negative input goes on, and reads the offset step from the change of Q-.
-OFFSET_LEVER = 8
+# negative input goes on, and reads the offset step from the change of Q-
+# over one count there, 0.9 fC against about 0.05 fC of reading scatter.
+OFFSET_LEVER = 12
+LEVER_READINGS = 2
 
 
 @dataclass
@@ -54,19 +58,22 @@ class Plan:
     settle: float
 
     @classmethod
-    def for_current(cls, current, clock_period, readings=READINGS):
-        count = SLOWEST_QUANTUM / current
+    def for_current(cls, current, clock_period, readings=READINGS, trimmed=True):
+        count = (TRIMMED_QUANTUM if trimmed else SLOWEST_QUANTUM) / current
         ramp = WINDOW_SWING * LARGEST_CINT / current
         latency = LATENCY_CLOCKS * clock_period
         settle = SETTLE_CLOCKS * clock_period
-        counts = (readings - 1) * count + settle + clock_period
-        turn = RELEASE + 0.5 * ramp + latency + counts
-        stop = turn + ramp + latency + counts
-        lever_stop = stop + settle + count + counts
+
+        def counts(number):
+            return (number - 1) * count + settle + clock_period
+
+        turn = RELEASE + 0.5 * ramp + latency + counts(readings)
+        stop = turn + ramp + latency + counts(readings)
+        lever_stop = stop + settle + count + counts(LEVER_READINGS)
         return cls(current, turn, stop, lever_stop, settle)
 
     def end(self, lever):
-        return (self.lever_stop if lever else self.stop) + 2 * self.settle
+        return (self.lever_stop if lever else self.stop) + self.settle
 
 
 def ramp_window(release, clock_period, current, cint_nominal=2e-12):
@@ -92,11 +99,11 @@ def quantum_stimulus(plan, offset, lever, clock_period):
 
 
 def measure_quanta(corner, name, code, offset, header, current=TRIM_CURRENT, lever=False,
-                   readings=READINGS):
+                   readings=READINGS, trimmed=True):
     """Q+ and Q- at one pair of codes, from the counts of each polarity read
     at their own loading edges, and the offset step where the run has a lever."""
     period = 1.0 / corner.fclk
-    plan = Plan.for_current(current, period, readings)
+    plan = Plan.for_current(current, period, readings, trimmed)
     stimulus = quantum_stimulus(plan, offset, lever, period)
     nodes = harness.RECORD_NODES + harness.SEQUENCE_NODES
     deck = harness.channel_deck(corner, stimulus, code, nodes, header, offset=offset)
@@ -139,7 +146,7 @@ def search(corner):
     """
     header = harness.header_text(corner, temp=TRIM_TEMP, vdd=TRIM_VDD)
     first = measure_quanta(corner, "trim0", harness.NOMINAL_CODE, harness.NOMINAL_OFFSET, header,
-                           readings=FIRST_READINGS)
+                           readings=FIRST_READINGS, trimmed=False)
     codes = next_codes(first, measure.OFFSET_STEP)
     second = measure_quanta(corner, "trim1", *codes, header, lever=True)
     runs = {(first.code, first.offset): first, codes: second}

@@ -170,3 +170,14 @@ def test_project_levels_and_deck_include():
     deck = harness.channel_deck(corner, harness.Stimulus(tstop=1e-6), 29, ["va"], "* header")
     assert f".include {harness.LEVELS_FILE}" in deck
     assert "Vvref" not in deck
+
+
+def test_deck_runs_to_the_whole_stop_time():
+    # A stop time of 1.239125 us at a 125 MHz clock once lost its last digit.
+    corner = harness.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), Path("."),
+                            fclk=125e6)
+    stimulus = harness.Stimulus(tstop=1.239125e-6, latches=[1.149125e-6])
+    deck = harness.channel_deck(corner, stimulus, 29, ["va"], "* header")
+    (line,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert float(line.split()[2]) >= stimulus.tstop
+    assert "1.149125e-06" in deck
