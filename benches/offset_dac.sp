@@ -57,17 +57,28 @@ set num_threads=1
 op
 let level_left = v(xcore.foldl)
 let level_right = v(xcore.foldr)
-alterparam fold_left=$&level_left
-alterparam fold_right=$&level_right
+let supply = v(vdd_source)
+alter vfold_left dc=$&level_left
+alter vfold_right dc=$&level_right
 
 * Every code, kept in the constants plot across the runs
+* Set each code by its pin sources: alter needs no reset, which reloads the
+* circuit for every code.
 setplot const
 let offset_mv = vector(32)
 let current_ua = vector(32)
 let code = 0
 while code < 32
-  alterparam offset=$&code
-  reset
+  let pin4 = op1.supply*(floor(code/16) - 2*floor(code/32))
+  let pin3 = op1.supply*(floor(code/8) - 2*floor(code/16))
+  let pin2 = op1.supply*(floor(code/4) - 2*floor(code/8))
+  let pin1 = op1.supply*(floor(code/2) - 2*floor(code/4))
+  let pin0 = op1.supply*(code - 2*floor(code/2))
+  alter voffset4 dc=$&pin4
+  alter voffset3 dc=$&pin3
+  alter voffset2 dc=$&pin2
+  alter voffset1 dc=$&pin1
+  alter voffset0 dc=$&pin0
   op
   let const.offset_mv[code] = 1e3*(v(in) - v(vref))
   let const.current_ua[code] = -1e6*(i(vfold_left) + i(vfold_right))

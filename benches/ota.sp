@@ -75,8 +75,7 @@ let outputs = vector(13)
 let index = 0
 while index < 13
   let current = (op1.input_level - levels[index])/100e6
-  alterparam inject=$&current
-  reset
+  alter iinject dc=$&current
   op
   let const.outputs[index] = v(va)
   ac lin 1 100 100
@@ -93,21 +92,18 @@ let level_error_mv = 1e3*vecmax(abs(outputs - levels))
 print gain_060_db gain_090_db gain_110_db gain_120_db gain_worst_db level_error_mv
 
 * Output range, the DC loop driven past each end
-alterparam inject=2u
-reset
+alter iinject dc=2u
 op
 let output_low_v = v(va)
 print output_low_v
-alterparam inject=-2u
-reset
+alter iinject dc=-2u
 op
 let output_high_v = v(va)
 print output_high_v
 
 * Short-circuit transconductance, VA held at 0.9 V
-alterparam inject=0
-alterparam hold=1m
-reset
+alter iinject dc=0
+alter rhold 1m
 ac lin 1 100 100
 let gm_ms = 1e3*mag(i(vhold))/mag(v(in) - v(vref))
 print gm_ms

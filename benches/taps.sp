@@ -4,16 +4,17 @@ Top-plate levels of the injection path at every gain code
 * Top-plate high level by code, and low level
 *------------------------------------------------------------------------------
 * The trim string and the pulse driver run with their bench levels, and the
-* core's top-plate pin as load. The pull-up holds TOP at the tap for each
-* of the 64 codes, then the pull-down holds it at VQL.
-.param trim=0
+* core's top-plate pin as load. The pull-down holds TOP at VQL, then the
+* pull-up holds it at the tap of code 29, and the string's taps give the
+* high level of all 64 codes.
+.param trim=29
 .param offset=0
-.param pulse=0
+.param pulse=1
 
 * Supply, bias and levels through their bench impedances
 .include levels.spice
 
-* Trim code and offset code 0, static pins through 1 kohm
+* Trim code 29 and offset code 0, static pins through 1 kohm
 .include codes.spice
 
 * Pulse select through its interface cell, reset closed, steering on VREF
@@ -35,23 +36,23 @@ Xpulse pulseb top vtap vql vdd 0 pulse_driver
 .control
 set num_threads=1
 
-* High level at every code
-let code = 0
-while code < 64
-  alterparam trim=$&code
-  reset
-  op
-  let level = v(top)
-  echo "top_high $&code $&level"
-  let code = code + 1
-end
-
 * Low level
-alterparam trim=29
-alterparam pulse=1
-reset
 op
 let top_low_v = v(top)
 print top_low_v
+
+* High level at every code, from the string's taps
+* Read all 64 codes at one operating point: no DC current flows through the
+* mux and pull-up, so TOP sits at the selected tap. Tap 0 is VSL.
+alter vpulse_n dc=0
+op
+let level = v(vsl)
+echo "top_high 0 $&level"
+let code = 1
+while code < 64
+  let level = v(xtrim.tap$&code)
+  echo "top_high $&code $&level"
+  let code = code + 1
+end
 .endc
 .end
