@@ -631,6 +631,16 @@ die is rejected when a code sits at an end of its range, when either
 polarity differs from 200 fC by more than 0.45%, or when the zero-input
 window gives any count. The codes are kept over supply and temperature.
 
+The transistor benches set each corner's codes by a shorter search at the
+same currents, which a tester cannot run because it reads VA. Each count
+is read at the clock edge where COUNT would load, three clocks after its
+charge edge, and the charge of the counts between two such readings of one
+polarity is I T + Cint (VA2 - VA1). A brief run at codes 29 and 16 steps
+both codes by their laws. A second run at the new codes reads Q+ and Q-
+there, then moves the offset code by twelve codes while the negative input
+goes on, so the offset step comes from one gain code. The final codes take
+one more step from that run (``benches/trim.py``).
+
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
@@ -801,6 +811,78 @@ not drawn. The routed logic exists only inside the flow bench's run.
 .. figure:: core_layout.png
 
    Layout of the core (``make layout-png``).
+
+The core is extracted with capacitance only, so the wiring resistance in
+series with the steering and reset switches is not simulated. The
+estimate below takes the drawn wires of ``layout/core.tcl`` at the kit's
+typical sheet and via resistances. It is not an extraction. Each path
+starts at the metal 1 of the switch's contact stripes, parallel stripes
+count by their share of the current, and every via is a single cut. The
+reset T-switch resistance is that of the ``reset_switch`` bench in the CI
+run of commit ea69faa. The steering and hold switch resistances come from
+an ngspice operating point of their schematic gates alone
+(``circuits/steering.spice``, ``circuits/reset_switch.spice``), both gates
+on and 1 uA through the switch at 0.9 V, with the kit's models at each
+corner. The steering bench's time constant over the 250 fF Cinj (2.8 kohm
+at ss_cold in the same CI run) is not used, because it also holds the
+parasitic capacitance on the Cinj bottom plate (BOT) and the top-plate
+drive, and so overstates the switch.
+
+The estimate for each path is listed below, against the switch that it is
+in series with, at ss_cold and ff_hot, where that switch is slowest and
+fastest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 20 9 19 14
+
+   * - Path
+     - Layers (squares)
+     - Contacts and vias
+     - Estimate (ohm)
+     - Switch on-resistance
+     - Ratio at ss_cold and ff_hot (%)
+   * - BOT, far Cinj unit to the steering switches
+     - metal 2 179, metal 1 20
+     - 11 mcon on each of 3 stripes, 1 via1, 1 via2
+     - 33
+     - steering switch, 1.28 kohm at ss_cold, 0.51 kohm at ff_hot
+     - 2.6 and 6.5
+   * - Summing side, steering switch to Cint on IN
+     - metal 1 3, metal 2 51, metal 5 35
+     - 11 mcon and 1 via1 on each of 2 stripes, 1 via2, 1 via3, 2 via4
+     - 18
+     - steering switch, as above
+     - 1.4 and 3.5
+   * - Reference side, steering switch to the VREF pin
+     - metal 1 3, metal 2 17, metal 3 33, metal 4 94
+     - 11 mcon and 1 via1 on each of 2 stripes, 1 via2, 3 via3
+     - 25
+     - steering switch, as above
+     - 1.9 and 4.8
+   * - Reset, IN pin through both halves to the VFB pin, which the channel
+       ties to VA
+     - metal 1 3, metal 2 72, metal 3 25, metal 4 29, metal 5 6
+     - 8 mcon, 1 via1 and 1 via2 on each of 6 stripes, 2 via3, 1 via4
+     - 47
+     - T-switch, 7.56 kohm at ss_cold, 1.87 kohm at ff_hot
+     - 0.6 and 2.5
+   * - Hold, middle node of the T-switch to the VREF pin
+     - metal 1 1, metal 2 42, metal 3 52, metal 4 71
+     - 2 mcon, 1 via1 and 1 via2 on each of 2 stripes, 3 via3
+     - 47
+     - hold switch, 20.8 kohm at ss_cold, 3.18 kohm at ff_hot
+     - 0.2 and 1.5
+
+Every path exceeds 1% of its switch at ff_hot, and the three steering
+paths exceed it at ss_cold too. In series with one steering switch, BOT
+and that switch's side add up to 51 ohm on the summing side and 58 ohm on
+the reference side. Vias and contacts make up a quarter to three quarters
+of each path, and the kit's high-end resistances raise the estimate 1.6 to
+2.3 times. The diffusion contacts under the switches' stripes are counted
+as part of the transistors. At the kit's 585 ohm for each p+ contact they
+would add about 47 ohm to a steering switch and 220 ohm to the reset
+T-switch, if the transistor models do not already hold them.
 
 11. Open items
 ==============

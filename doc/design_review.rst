@@ -85,7 +85,7 @@ each.
      - n+ on the summing node held to 3 um2 and 10 um of edge, balanced by
        p+. The detector is a current source with 10 pF and no shunt.
      - ``leakage`` and ``leakage_mismatch``, on the detector capacitor only
-       (``benches/harness.py``).
+       (``benches/leakage.sp``).
    * - R8
      - CI time rested on an unmeasured ngspice rate.
      - Minor
@@ -176,7 +176,7 @@ gives the outcome of each.
        the record against a fresh run (``logic_power_record`` row).
 
 4. Review of the offset trim
-===========================
+============================
 
 The first landing missed ``quantum_mismatch``, so the plan gained an offset
 trim of the amplifier and a measured CI budget. One reader who had no part
@@ -201,8 +201,9 @@ the four findings below. Each is covered by the run named in the table.
        drift row trims once a corner and measures its four pairings side by
        side.
      - ``.ci/run`` prints wall and CPU time; the README gives the split;
-       ``make trim-window`` (``studies/trim_window.toml``) repeats the
-       comparison.
+       ``make trim-method`` (``studies/trim_method.toml``) compares the
+       trim's count readings with the latched readings and a long record
+       at every corner and mismatch sample (``doc/failures.rst`` 5.10).
    * - R10
      - The offset range fell short and was centred on zero.
      - Major
@@ -241,3 +242,52 @@ summing node against VREF, which is the sign opposite to the plan's input-
 referred correction. The pre-injection was first sized at 8 units on the
 schematic and cut to 3 once the extracted channel's offset codes sat about
 three codes above the centre (``doc/failures.rst`` 4.6).
+
+5. Review of the built channel
+==============================
+
+One reader who had no part in the design read the built channel's
+netlists, benches, logic and datasheet against the specification, and
+found three faults that no row sees (B1 to B3, over the detector range, the
+input range and the LATCH timing) and six lesser findings. The lesser
+findings that cost no simulation time are mended with the cut of CI time,
+and are listed below with the test or run that covers each. B1 to B3 and
+the other lesser findings belong to the operating range of the channel and
+are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``conversion_zero`` read the net count of the zero-input window, so a
+       +1 and a -1 count would pass as zero.
+     - Minor
+     - The conversion bench counts every rise of the steering select in
+       the window, one a count of either sign, and prints the net count
+       beside it (``zero_net_count``).
+     - ``conversion_zero`` (figure ``zero_counts``);
+       ``tests/test_measure.py`` (steering pulses and count readings).
+   * - L2
+     - The bench drove RST_N, RESET_A and LATCH at the corner's supply while
+       the drift runs simulate another.
+     - Minor
+     - The channel deck writes every bench control, offset pin and trim
+       pin between 0 and ``{vdd}``, which the run's header sets
+       (``benches/harness.py``).
+     - ``quantum_drift`` at every corner; ``tests/test_harness.py``.
+   * - L3
+     - The trim search took the offset step from two runs at different gain
+       codes, so the top-plate part of Q+ - Q- read as offset step
+       (``doc/failures.rst`` 5.8).
+     - Minor
+     - The second trim run moves the offset code by twelve codes while the
+       negative input goes on, and the search reads the step from the
+       change of Q- at one gain code.
+     - ``asymmetry_steps`` of the ``quantum`` bench at every corner;
+       ``tests/test_measure.py`` (lever step).

@@ -3,9 +3,9 @@
 .. Design failures met, with cause and fix
 .. ----------------------------------------------------------------------------
 
-=======================
+=========================
 Design failures and fixes
-=======================
+=========================
 
 Each note names the block, what failed, the cause and the fix. Figures are
 from schematic runs in plain ngspice unless a note says otherwise.
@@ -307,8 +307,9 @@ from schematic runs in plain ngspice unless a note says otherwise.
    core, codes 28 and 17, Q+ - Q- read -0.020 fC with 0.5 us, -0.014 fC
    with 1.0 us and -0.010 fC with 2.0 us (``measure_quanta`` of
    ``benches/trim.py`` in the ngspice settings of signoff's runs), and a
-   0.4 us window gave -0.052 fC and was not taken. ``make trim-window``
-   repeats the comparison through signoff after a trim: on the extracted
+   0.4 us window gave -0.052 fC and was not taken. A study target,
+   since replaced by ``make trim-method`` (5.10), repeated the comparison
+   through signoff after a trim: on the extracted
    core (commit 798b307, codes 30 and 15) Q+ - Q- read -0.009 fC with
    0.5 us and +0.001 fC with 2.0 us, 0.07 of an offset step apart, against
    the half step allowed.
@@ -335,9 +336,10 @@ from schematic runs in plain ngspice unless a note says otherwise.
    3.019 pA on tt mismatch sample 7, against 4.097 pA and 3.010 pA for a
    window from 5 to 25 us in the CI run of commit a176101
    (``benches/leakage.py`` on the header and netlist of those runs), so the
-   bench now reads the drift from 3 to 13 us.
+   bench read the drift from 3 to 13 us until an operating point replaced
+   it (5.9).
 
-5.8 Offset step misread across a change of gain code (open)
+5.8 Offset step misread across a change of gain code
    At ss_cold the quantum bench of the CI run of commit 798b307 left
    Q+ - Q- at +0.21% after trim (quantum_trimmed still met at +0.13%).
    The first trim run, at gain code 29 and offset code 16, read -0.28%;
@@ -346,8 +348,168 @@ from schematic runs in plain ngspice unless a note says otherwise.
    offset code 18. Cause: the two runs differ in gain code as well, and the
    part of Q+ - Q- that the top-plate rise leaves changes with the code, so
    their difference is not the offset step. With the nominal 0.15 fC step
-   the search would have gone to code 15. Fix, not yet made: take the
-   measured step only from two runs at the same gain code.
+   the search would have gone to code 15. Fix: the second trim run moves
+   the offset code by twelve codes while the negative input goes on, and
+   the search takes the step from the change of Q- at that one gain code
+   (5.10). The quantum bench at ss_cold then left Q+ - Q- at +0.29 of the
+   measured step after trim, codes 6 and 16 (``signoff sim`` of the quantum
+   bench at tt and ss_cold on the bench code of commit a649361).
+
+5.9 Leakage drift replaced by an operating point
+   The leakage bench simulated the whole idle channel for 13 us with tight
+   tolerances and read the drift of VA on Cint. Its 13 runs (three corners
+   and ten tt samples, all at 85 C) took 36 of the 239 CPU-minutes of the
+   CI run of commit ea69faa. Its tt deck, run again alone in ngspice, took
+   116 s of CPU. Fix: ``benches/leakage.sp`` holds the channel's analog
+   blocks and interface cells idle, without the logic, and takes 2.0 s of
+   CPU at tt. A first operating point with the reset closed finds the
+   levels of IN and VA, and a second with the reset open holds both there
+   through 1 kohm and reads the current of the IN source. When a DC
+   solution fails, ngspice falls back to a transient operating point and
+   the log shows only "Transient op started". With such a failure forced
+   (a copy of the deck with a current source into a lone capacitor), the
+   deck printed -6.03 pA from the fallback's state and the row was met, so
+   the deck turns the fallback off (``optran`` with a step of 0) and a
+   failed point stops the run with an error.
+
+   Both benches ran through ``signoff sim signoff/channel.toml leakage
+   --corner tt,ss_cold,ff_hot`` on the extracted core, with the other
+   blocks from their schematics, at commit da46652 with uncommitted
+   changes in the working tree. The table gives both figures in pA.
+
+   ===============  ==============  ===============  ==========
+   Run              Drift of VA     Operating point  Difference
+   ===============  ==============  ===============  ==========
+   tt               3.006           2.952            -0.054
+   ss_cold          1.915           1.872            -0.043
+   ff_hot           4.100           4.031            -0.069
+   tt, sample 1     3.002           2.953            -0.049
+   tt, sample 2     2.998           2.949            -0.049
+   tt, sample 3     2.997           2.955            -0.042
+   tt, sample 4     2.995           2.956            -0.039
+   tt, sample 5     3.010           2.951            -0.059
+   tt, sample 6     3.003           2.959            -0.044
+   tt, sample 7     3.027           2.948            -0.079
+   tt, sample 8     3.000           2.947            -0.053
+   tt, sample 9     3.005           2.954            -0.051
+   tt, sample 10    3.001           2.954            -0.047
+   ===============  ==============  ===============  ==========
+
+   The operating point reads 0.04 to 0.08 pA lower at every point. The tt
+   deck of that run, rerun by hand with signoff's start-up file, moved by
+   less than 0.001 pA with tolerances ten times tighter or a hundred times
+   looser, or with IN held through 100 ohm in place of 1 kohm.
+
+   Both figures were mostly ngspice's gmin, 1 pS across every junction,
+   which follows the node voltages and so the corner's supply: with gmin
+   at 1e-13, 1e-14 and 1e-15 S the tt figure fell to -0.29, -0.61 and
+   -0.65 pA. The deck now sets gmin to 1e-15 S and reads -0.645 pA at tt,
+   -0.646 pA at ss_cold and -0.644 pA at ff_hot, with the same figure to
+   0.001 pA on every mismatch sample (the same ``signoff sim`` command on
+   the final deck). The junctions on the summing node leak out of it.
+
+5.10 Trim read at every count in place of two latched windows
+   The trim runs were again the largest part of CI: two or three runs of
+   1.8 us for every trimming bench, 36% of the CI run of commit ea69faa.
+   Each took Q+ and Q- from two LATCHED readings 0.5 us apart, about six
+   counts, and a reading taken at sequence time 3, 20 ns after a charge
+   edge, differs from an idle one by about 1.5 fC. Fix: every count is read
+   at the clock edge three clocks after its charge edge, where COUNT would
+   load, found from the steering and pulse selects in the record, so the
+   summing node's settling is the same in both readings of a difference
+   and drops out. One count then gives the charge to about 0.04 fC and two
+   to about 0.01 fC. A trim is now a run of 0.69 us at codes 29 and 16 with
+   one count a polarity, sized for the whole trim range, and a run of
+   1.09 us at the new codes with two counts a polarity and one more at the
+   offset lever, sized for counts within 5% of 200 fC. Every run checks
+   that COUNT at its one latch equals the signed counts of the steering
+   select. The untrimmed figures of the quantum bench come from the first
+   run, and the drift pairings read one count a polarity.
+
+   ``make trim-method`` (``studies/trim_method.toml``) trims at each corner
+   and sample, then reads Q+ and Q- at the trimmed codes from a trim run
+   (count), from the LATCHED readings 0.5 us apart of a 1.8 us record of
+   the former trim stimulus (latch), and from every count of that record,
+   nine to eleven a polarity (long). It ran through ``signoff sim`` on the
+   extracted core, on the working tree that became commit 081512e. The
+   table gives the codes, Q+ and Q- in fC by each method, and the gap of
+   the count method's Q+ - Q- from the other two in measured offset steps.
+
+   ==============  ======  ===============  ===============  ===============  =====  =====
+   Run             Codes   Count Q+, Q-     Latch Q+, Q-     Long Q+, Q-      Latch  Long
+   ==============  ======  ===============  ===============  ===============  =====  =====
+   tt              30, 15  199.633 199.628  199.627 199.636  199.629 199.630  0.09   0.04
+   tt, sample 1    30, 10  199.803 199.763  199.808 199.779  199.807 199.762  0.07   0.03
+   tt, sample 2    30, 10  199.560 199.535  199.578 199.549  199.569 199.539  0.03   0.03
+   tt, sample 3    30, 12  199.706 199.696  199.677 199.681  199.684 199.684  0.09   0.06
+   tt, sample 4    30, 10  199.622 199.636  199.641 199.627  199.627 199.649  0.19   0.04
+   tt, sample 5    30, 21  199.603 199.638  199.593 199.650  199.596 199.632  0.13   0.01
+   tt, sample 6    30, 14  199.816 199.785  199.813 199.793  199.814 199.776  0.07   0.04
+   tt, sample 7    30, 20  199.610 199.538  199.627 199.559  199.623 199.552  0.03   0.01
+   tt, sample 8    31, 16  200.384 200.346  200.378 200.344  200.380 200.331  0.02   0.07
+   tt, sample 9    30, 12  199.595 199.620  199.597 199.625  199.590 199.621  0.01   0.03
+   tt, sample 10   30, 13  199.593 199.521  199.595 199.533  199.594 199.518  0.06   0.03
+   ss_cold         6, 15   200.009 200.077  200.026 200.063  200.022 200.069  0.19   0.13
+   ff_hot          60, 16  200.257 200.300  200.258 200.314  200.257 200.305  0.08   0.03
+   ==============  ======  ===============  ===============  ===============  =====  =====
+
+   Each polarity of the count method lies within 0.011% of the long record
+   and 0.015% of the latch method, and its Q+ - Q- within 0.13 of an offset
+   step of the long record and 0.19 of the latch method, against the half
+   step allowed. The search reached the same codes as the former one at tt
+   and at all ten samples (quantum bench of the former search, ``signoff
+   sim`` at tt on commit da46652). The measured offset step was 0.147 to
+   0.168 fC over the samples and 0.155 to 0.160 fC at the corners.
+
+5.11 Block decks cut to the figures of their rows
+   The four block benches with a mismatch row ran their whole deck at each
+   of ten tt samples for one figure of it, and the model's block runs
+   reloaded the circuit for each of the 64 gain codes of ``taps.sp``. Fix:
+   each mismatch row reads its figure from a deck of its own with the
+   circuit of the full deck and only the analyses that the figure needs,
+   and the full decks run at the three corners alone. ``ota_offset.sp``
+   keeps the first operating point of ``ota.sp``, ``comparator_offset.sp``
+   the park and sweep transients of ``comparator.sp``, and
+   ``steering_injection.sp`` both runs of ``steering.sp`` cut at 420 ns,
+   after the idle steering cycles. ``ota.sp`` and ``offset_dac.sp`` set
+   their test current, hold and codes by ``alter`` of the sources in place
+   of ``alterparam`` and ``reset``. ``taps.sp`` reads the high level of all
+   64 codes from the string's taps at one operating point, since no DC
+   current flows through the mux and the pull-up; tap 0 is VSL.
+
+   The table gives the CPU time of one run at tt in seconds: the deck of
+   that ``signoff sim`` run again alone in ngspice with signoff's start-up
+   file and one thread. ``taps.sp`` ran on the header and netlist of the
+   steering run.
+
+   =========================  ======  =====  ==============
+   Deck                       Before  After  Runs in CI
+   =========================  ======  =====  ==============
+   ``ota.sp``                 17.0    14.9   13, now 3
+   ``ota_offset.sp``          --      1.0    10
+   ``comparator.sp``          47.5    47.5   13, now 3
+   ``comparator_offset.sp``   --      31.1   10
+   ``steering.sp``            34.0    34.0   13, now 3
+   ``steering_injection.sp``  --      26.1   10
+   ``offset_dac.sp``          18.6    10.3   13
+   ``taps.sp``                44.3    1.5    one a model run
+   =========================  ======  =====  ==============
+
+   At these figures the four benches take 16.8 CPU-minutes in place of
+   25.4, and each model run 45 s less. Every figure that the four benches
+   print, at tt, at its ten samples, at ss_cold and at ff_hot, agrees with
+   the full deck's to 5e-9 of its value or better (``signoff sim
+   signoff/channel.toml`` of these benches before and after the change, on
+   commit 081512e with uncommitted changes in the working tree, on the
+   extracted core with the other blocks from their schematics). The 64
+   levels of ``taps.sp`` agree within 0.02 uV at tt, ss_cold and ff_hot
+   (both decks, with every level printed to ten digits, on the headers of
+   those runs). The model bench (``signoff sim`` at tt, same tree) took
+   its 85 block figures unchanged but one: the level of code 4, which the
+   taps deck prints to six digits, read 1.0027 V in place of 1.00271 V.
+   Its printed figures from trim_code to population_rejects and its model
+   readings of the agreement windows stayed the same. ``steering.sp`` keeps
+   ``reset`` before its second run, where ``alter`` saved no CPU time.
 
 6. Core layout
 ==============

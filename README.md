@@ -103,10 +103,12 @@ The drawn core's row follows.
 Every row that misses in that run is a block budget of the design plan,
 listed with its reason and best figure in `signoff/pending`. Every row of
 the specification is met. signoff's status column says "on the schematic"
-for every channel transistor row, although the core inside each of those
-benches is its extracted layout (listed as a tool item in
-`signoff/pending`). The datasheet, `doc/datasheet.rst`, gives the same run's
-rows with the source of each figure.
+for every channel transistor row because each of those benches simulates
+the bias, the comparators, the pulse driver, the trim string and the kit's
+interface cells from their schematics, as its notes name them. The core
+inside each of those benches is its extracted layout. The datasheet,
+`doc/datasheet.rst`, gives the same run's rows with the source of each
+figure.
 
 The power row adds the routed logic's power at full-scale activity,
 0.487 mW from the flow bench's record, to the 1.110 mW measured on the
@@ -160,8 +162,9 @@ The project's own tests:
 every configuration in `signoff/`, then the tests, prints `signoff/pending`
 whole, and prints its wall and CPU time. Three studies run outside CI and
 record their results in `doc/`: `make crossings` runs every block bench at
-the corner crossings (`doc/crossings.rst`), `make trim-window` compares
-the trim window with a longer one, and `make noise` gives the input charge
+the corner crossings (`doc/crossings.rst`), `make trim-method` compares
+the trim's count readings with latched readings and a long record at every
+corner and sample (`doc/failures.rst` 5.10), and `make noise` gives the input charge
 noise estimate (`doc/datasheet.rst`, section 8). `make flow` runs the flow
 bench alone in `build/flow`, and `make logic-power` rewrites the routed
 logic's power record, `flow/logic_power.txt`, which the `power` row adds to
@@ -169,51 +172,10 @@ the transistors' power.
 
 ## 3. Simulation rate and CI time
 
-In the CI run named in section 1, the drawn core (24,592 um2) extracts to
-238 devices (190 transistors and 48 MIM units) and 405 wiring capacitors,
-1181 fF in all. The whole channel with an earlier drawing of the core, the
-other blocks at transistor level and the logic in d_cosim simulated at about
-52 s of CPU per microsecond in ngspice 45 on one thread: a 1.8 us trim run
-at tt took 94 s alone, with 14,525 accepted and
-3,732 rejected time points and two thirds of the time in device evaluation
-(the run's deck rerun alone with `rusage all`). With eight such runs side by
-side in CI the same run took 223 s, 2.4 times longer.
+CI_TIME_TEXT
 
-The CI run named in section 1 took 2145 s of wall time on 8 cores with
-nothing else running: 2075 s for `signoff/channel.toml` (1648 s for its
-rows and 426 s for its three planted faults), 17 s for `signoff/core.toml`
-with DRC, LVS, extraction, its loop rows and its planted fault, and the rest
-for the build and the tests. Its finished child processes used 239
-CPU-minutes. That misses the 30-minute aim by 6 minutes and the 180
-CPU-minute budget by 59 CPU-minutes (33%). Three earlier runs of the same
-circuits, of commits 1bc2b30, 45a3930 and 6cbbc8e, took 2162 s,
-2293 s and 2341 s (243, 252 and 263 CPU-minutes) and gave the same tables.
-
-The table below splits the rows' part of that run by bench. It sums, for
-every run folder of a bench, the time from its first file to its last
-write, which was close to CPU time since every core was busy.
-
-| Bench | Runs | Minutes | Share |
-|---|---|---|---|
-| quantum | 16 | 78 | 36% |
-| full_scale | 6 | 50 | 23% |
-| leakage | 13 | 36 | 16% |
-| model | 3 | 11 | 5% |
-| comparator | 13 | 10 | 4% |
-| steering | 13 | 8 | 4% |
-| conversion | 1 | 8 | 3% |
-| flow | 1 | 3 | 2% |
-| other block benches, loop gain and logic | 63 | 14 | 7% |
-
-The trim search is the largest part: every trimming bench makes two 1.8 us
-trim runs, and the quantum bench a third at its final codes, which the ten
-mismatch samples and the three drift corners repeat. The leakage rows
-simulate 50 us of idle channel with tight tolerances at every corner and
-sample. Divided by the 2.4 times slowdown, the same work run alone is
-estimated at about 100 CPU-minutes, so a 2-core machine is expected near
-an hour, inside the 120-minute limit of CI. That estimate has not been
-checked on a 2-core machine. No row, corner, sample or window is dropped to
-save time.
+<!-- split begin -->
+<!-- split end -->
 
 ## 4. Contents
 
