@@ -82,8 +82,10 @@ set half = $&half_level
 meas tran parked find v(va) at=99n
 alterparam centre = $&parked
 
-* Sweep VTHP down across VA, trip at the first high decision
+* Sweep VTHP down across VA, trip at the first high decision. Stop the
+* sweep at the trip, which is all that the offset needs.
 reset
+stop when time > 100n when v(hi) > $half
 tran 0.1n 1100n
 meas tran trip_out when v(hi)=$half rise=1 from=100n
 meas tran trip_strobe when v(clk_buf)=$half rise=last from=100n to=$&trip_out
@@ -96,6 +98,7 @@ meas tran vthp_last find v(threshold) at=$&before_last
 let offset_v = (va_trip - vthp_trip + va_last - vthp_last)/2
 let offset_mv = 1e3*offset_v
 print offset_mv
+delete all
 
 * Alternate 5 mV overdrive about the trip point, from VA as it stands
 * just before a strobe, which the last kickback has left above its rest

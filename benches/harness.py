@@ -21,6 +21,11 @@ NOMINAL_OFFSET = 16
 OFFSET_BITS = 5
 CHANNEL_CELLS = "channel.spice"
 
+# signoff runs as many benches side by side as there are cores, so each
+# bench runs its own simulations one at a time: more would oversubscribe
+# the cores and cost CPU time in cache and memory contention.
+SIMULATIONS_AT_ONCE = 1
+
 
 class SimulationError(Exception):
     """An ngspice run that failed or left no usable record."""

@@ -32,8 +32,11 @@ LINEARITY_CURRENTS = (2e-9, 5e-9, 20e-9, 100e-9, 500e-9, 1.2e-6, 2.4e-6, 4.8e-6)
 LINEARITY_COUNTS = 400
 LINEARITY_LEAST_WINDOW = 20e-6
 
-# Agreement window of the model, counts and residual as on transistors
+# Agreement window of the model, counts and residual as on transistors.
+# The transistor run reads one count a polarity, about 0.03% of scatter
+# against the 1% limit.
 AGREEMENT_WINDOW = 20e-6
+AGREEMENT_READINGS = 2
 
 # Population of model dies: spreads of the figures that mismatch moves
 POPULATION = 100
@@ -215,7 +218,7 @@ def population(corner, figures):
     def trim_die(index):
         return tester_trim(folder / f"die{index:03d}", dies[index])
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=harness.SIMULATIONS_AT_ONCE) as pool:
         results = list(pool.map(trim_die, range(POPULATION)))
     errors, rejects = [], 0
     for gain, offset, q_pos, q_neg, zero_counts in results:
@@ -262,8 +265,8 @@ def main():
     corner = harness.Corner.from_environment()
     header = harness.header_text(corner)
 
-    # Block runs at the corner, side by side
-    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as pool:
+    # Block runs at the corner
+    with ThreadPoolExecutor(max_workers=harness.SIMULATIONS_AT_ONCE) as pool:
         futures = {name: pool.submit(run_block, corner, name, header) for name in BLOCK_DECKS}
         logs = {name: future.result() for name, future in futures.items()}
     figures = block_figures(logs)
@@ -272,7 +275,8 @@ def main():
     # Tester's trim on the model, then the transistors at the same codes
     with ThreadPoolExecutor(max_workers=1) as pool:
         gain, offset, q_pos, q_neg, zero_counts = tester_trim(corner.workdir / "trim", figures)
-        transistors = pool.submit(trim.measure_quanta, corner, "agreement", gain, offset, header)
+        transistors = pool.submit(trim.measure_quanta, corner, "agreement", gain, offset, header,
+                                  readings=AGREEMENT_READINGS)
         harness.print_figure("trim_code", gain)
         harness.print_figure("offset_code", offset)
         harness.print_figure("trimmed_error_pct",

@@ -66,7 +66,7 @@ def condition_figures(corner, code, offset, runs, step):
     at_trim = (corner.temp, corner.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
     trimmed = runs.get((code, offset))
     header = harness.header_text(corner)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=harness.SIMULATIONS_AT_ONCE) as pool:
         measured = None
         if not (at_trim and trimmed and trimmed.readings == trim.READINGS):
             measured = pool.submit(trim.measure_quanta, corner, "quantum", code, offset, header)
@@ -92,8 +92,8 @@ def condition_figures(corner, code, offset, runs, step):
 
 
 def drift_figures(corner, code, offset, drift):
-    """Worse polarity at every pairing of drift temperature and supply, run side by side."""
-    with ThreadPoolExecutor(max_workers=len(drift)) as pool:
+    """Worse polarity at every pairing of drift temperature and supply."""
+    with ThreadPoolExecutor(max_workers=harness.SIMULATIONS_AT_ONCE) as pool:
         futures = [pool.submit(trim.measure_quanta, corner, f"drift_{temp:g}C_{vdd:g}V", code, offset,
                                harness.header_text(corner, temp=temp, vdd=vdd), readings=DRIFT_READINGS)
                    for temp, vdd in drift]

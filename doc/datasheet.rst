@@ -197,6 +197,10 @@ simulate a schematic block with the extracted core beside it. The model rows
 come from the real-number model (``rtl/channel_model.sv``) set at each
 corner by block runs on the extracted core. The logic rows come from RTL
 simulations (Verilator and Icarus), and the flow rows from the routed logic.
+The leakage rows hold the idle summing node and VA at their own levels and
+read the current into the node at a DC operating point, with ngspice's
+gmin at 1e-15 S, since the default 1e-12 S across every junction would add
+about 3.6 pA of its own (``doc/failures.rst`` 5.9).
 
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
@@ -813,76 +817,84 @@ not drawn. The routed logic exists only inside the flow bench's run.
    Layout of the core (``make layout-png``).
 
 The core is extracted with capacitance only, so the wiring resistance in
-series with the steering and reset switches is not simulated. The
-estimate below takes the drawn wires of ``layout/core.tcl`` at the kit's
-typical sheet and via resistances. It is not an extraction. Each path
-starts at the metal 1 of the switch's contact stripes, parallel stripes
-count by their share of the current, and every via is a single cut. The
-reset T-switch resistance is that of the ``reset_switch`` bench in the CI
-run of commit ea69faa. The steering and hold switch resistances come from
-an ngspice operating point of their schematic gates alone
-(``circuits/steering.spice``, ``circuits/reset_switch.spice``), both gates
-on and 1 uA through the switch at 0.9 V, with the kit's models at each
-corner. The steering bench's time constant over the 250 fF Cinj (2.8 kohm
-at ss_cold in the same CI run) is not used, because it also holds the
-parasitic capacitance on the Cinj bottom plate (BOT) and the top-plate
-drive, and so overstates the switch.
-
-The estimate for each path is listed below, against the switch that it is
-in series with, at ss_cold and ff_hot, where that switch is slowest and
-fastest.
+series with the steering and reset switches is not simulated. The table
+below estimates it from the drawn wires of ``layout/core.tcl`` at the
+kit's typical sheet and via resistances. It is an estimate, not an
+extraction. Each path starts at the metal 1 of the switch's contact
+stripes, parallel stripes count by their share of the current, and every
+via is a single cut.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 18 20 9 19 14
+   :widths: 28 26 30 16
 
    * - Path
      - Layers (squares)
      - Contacts and vias
      - Estimate (ohm)
-     - Switch on-resistance
-     - Ratio at ss_cold and ff_hot (%)
    * - BOT, far Cinj unit to the steering switches
      - metal 2 179, metal 1 20
      - 11 mcon on each of 3 stripes, 1 via1, 1 via2
      - 33
-     - steering switch, 1.28 kohm at ss_cold, 0.51 kohm at ff_hot
-     - 2.6 and 6.5
    * - Summing side, steering switch to Cint on IN
      - metal 1 3, metal 2 51, metal 5 35
      - 11 mcon and 1 via1 on each of 2 stripes, 1 via2, 1 via3, 2 via4
      - 18
-     - steering switch, as above
-     - 1.4 and 3.5
    * - Reference side, steering switch to the VREF pin
      - metal 1 3, metal 2 17, metal 3 33, metal 4 94
      - 11 mcon and 1 via1 on each of 2 stripes, 1 via2, 3 via3
      - 25
-     - steering switch, as above
-     - 1.9 and 4.8
    * - Reset, IN pin through both halves to the VFB pin, which the channel
        ties to VA
      - metal 1 3, metal 2 72, metal 3 25, metal 4 29, metal 5 6
      - 8 mcon, 1 via1 and 1 via2 on each of 6 stripes, 2 via3, 1 via4
      - 47
-     - T-switch, 7.56 kohm at ss_cold, 1.87 kohm at ff_hot
-     - 0.6 and 2.5
    * - Hold, middle node of the T-switch to the VREF pin
      - metal 1 1, metal 2 42, metal 3 52, metal 4 71
      - 2 mcon, 1 via1 and 1 via2 on each of 2 stripes, 3 via3
      - 47
-     - hold switch, 20.8 kohm at ss_cold, 3.18 kohm at ff_hot
-     - 0.2 and 1.5
 
-Every path exceeds 1% of its switch at ff_hot, and the three steering
-paths exceed it at ss_cold too. In series with one steering switch, BOT
-and that switch's side add up to 51 ohm on the summing side and 58 ohm on
-the reference side. Vias and contacts make up a quarter to three quarters
-of each path, and the kit's high-end resistances raise the estimate 1.6 to
-2.3 times. The diffusion contacts under the switches' stripes are counted
-as part of the transistors. At the kit's 585 ohm for each p+ contact they
-would add about 47 ohm to a steering switch and 220 ohm to the reset
-T-switch, if the transistor models do not already hold them.
+A steering switch has BOT and its own side in series, 51 ohm on the
+summing side and 58 ohm on the reference side. The table below sets these
+against the switches' resistance from the CI run of commit e777b70: the
+steering bench's time constant of each side over the bottom-plate
+capacitance C_B of the same run (``tau_sum_ns``, ``tau_ref_ns``,
+``cb_ff``), and the reset bench's T-switch resistance. Because the time
+constant also holds the top-plate drive, this steering resistance is an
+upper bound, and the ratios are lower bounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Switch and wiring
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Summing side, 51 ohm, against tau_sum / C_B
+     - 1.07 kohm, 4.8%
+     - 1.83 kohm, 2.8%
+     - 0.80 kohm, 6.4%
+   * - Reference side, 58 ohm, against tau_ref / C_B
+     - 1.00 kohm, 5.8%
+     - 1.73 kohm, 3.4%
+     - 0.75 kohm, 7.8%
+   * - Reset T-switch, 47 ohm, against ``resistance_kohm``
+     - 3.16 kohm, 1.5%
+     - 7.56 kohm, 0.6%
+     - 1.87 kohm, 2.5%
+
+The wiring exceeds 1% of the steering switch at every corner, so it stays
+an open item. It adds 58 ohm x 389 fF = 0.023 ns to the 0.71 ns steering
+time constant at ss_cold, against the 1 ns budget, and 47 ohm to the reset
+switch against its 10 kohm budget. The hold switch carries only the
+T-switch's leakage, so its wiring drops no voltage of note. Vias and
+contacts make up a quarter to three quarters of each path, and the kit's
+high-end sheet and via resistances raise the estimate 1.6 to 2.3 times.
+The diffusion contacts under the switches' stripes are counted as part of
+the transistors. At the kit's 585 ohm for each p+ contact they would add
+about 47 ohm to a steering switch and 220 ohm to the reset T-switch, if
+the transistor models do not already hold them.
 
 11. Open items
 ==============

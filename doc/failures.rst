@@ -511,6 +511,14 @@ from schematic runs in plain ngspice unless a note says otherwise.
    readings of the agreement windows stayed the same. ``steering.sp`` keeps
    ``reset`` before its second run, where ``alter`` saved no CPU time.
 
+   The comparator's offset sweep then stops at the trip (``stop when``,
+   after 100 ns, where a sample's latch could start high), which halved
+   the run of ``comparator_offset.sp`` from 31.1 to 15.5 s at tt sample 1
+   and gave the same offset to every printed digit at tt and at all ten
+   samples (``signoff sim`` of both comparator benches on the working tree
+   after commit e777b70, against the CI run of that commit).
+   ``comparator.sp`` clears the stop before its decision runs.
+
 6. Core layout
 ==============
 
