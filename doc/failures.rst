@@ -424,7 +424,8 @@ from schematic runs in plain ngspice unless a note says otherwise.
    offset lever, sized for counts within 5% of 200 fC. Every run checks
    that COUNT at its one latch equals the signed counts of the steering
    select. The untrimmed figures of the quantum bench come from the first
-   run, and the drift pairings read one count a polarity.
+   run, and the drift pairings and the model bench's agreement run read one
+   count a polarity.
 
    ``make trim-method`` (``studies/trim_method.toml``) trims at each corner
    and sample, then reads Q+ and Q- at the trimmed codes from a trim run

@@ -33,5 +33,6 @@ export CTS_BUF_LIST        = sky130_fd_sc_hd__clkbuf_4
 export HOLD_SLACK_MARGIN   = 0.1
 export SETUP_SLACK_MARGIN  = 0.2
 
-# Seed
+# Seed, and one thread, since signoff runs the flow beside other benches
 export OR_SEED             = 1
+export NUM_CORES           = 1
