@@ -205,7 +205,7 @@ about 3.6 pA of its own (``doc/failures.rst`` 5.9).
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit ea69faa on 2026-12-22, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 707a669 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -220,14 +220,14 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - Status
    * - counts plus residual against input charge, +1.2 uA, typical
      - at least -2, at most 2
-     - 0.2504
+     - 0.2487
      - %
      - tt
      - channel, extracted core
      - met
    * - counts plus residual against input charge, -1.2 uA, typical
      - at least -2, at most 2
-     - 0.2503
+     - 0.2576
      - %
      - tt
      - channel, extracted core
@@ -241,30 +241,30 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - counts over 2 us plus residual against input charge, +4.8 uA
      - at least -2, at most 2
-     - -0.4315
+     - -0.3897
      - %
      - ff_hot
      - channel, extracted core
      - met
    * - counts over 2 us plus residual against input charge, -4.8 uA
      - at least -2, at most 2
-     - -0.3117
+     - -0.3939
      - %
      - ff_hot
      - channel, extracted core
      - met
    * - full-scale error, +96% of the maximum rate, 125 MHz clock
      - at least -2, at most 2
-     - -0.242
+     - -0.376
      - %
-     - ss_cold fclk=125000000.0
+     - ff_hot fclk=125000000.0
      - channel, extracted core
      - met, stretch
    * - full-scale error, -96% of the maximum rate, 125 MHz clock
      - at least -2, at most 2
-     - 0.4747
+     - -0.3873
      - %
-     - ss_cold fclk=125000000.0
+     - ff_hot fclk=125000000.0
      - channel, extracted core
      - met, stretch
    * - channel power at full scale, bias and pulse levels included
@@ -276,45 +276,45 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - charge per count against 200 fC, trimmed at 27 C and 1.8 V
      - at least -0.5, at most 0.5
-     - 0.2136
+     - -0.1864
      - %
-     - ff_hot temp=27 vdd=1.8
+     - tt temp=27 vdd=1.8
      - channel, extracted core
      - met
    * - charge per count against 200 fC over supply and temperature, no retrim, worst pairing
      - at least -1.5, at most 1.5
-     - 0.3138
+     - -0.2735
      - %
-     - ff_hot drift_temps=0 85 drift_vdds=1.62 1.98
+     - tt drift_temps=0 85 drift_vdds=1.62 1.98
      - channel, extracted core
      - met
    * - trimmed charge per count against 200 fC, mismatch samples
      - at least -0.5, at most 0.5
-     - -0.2337
+     - -0.2395
      - %
      - tt temp=27 vdd=1.8 sample 10
      - channel, extracted core
      - met
    * - untrimmed charge per count, standard deviation over mismatch samples
      - no limit
-     - 0.061272
+     - 0.059428
      - %
      - tt temp=27 vdd=1.8, sigma of 10 samples
      - channel, extracted core
      - measured, stretch
    * - DC leakage into the summing node, switches idle, 85 C
      - at least -20, at most 20
-     - 4.1
+     - -0.64641
      - pA
-     - ff_hot temp=85
-     - channel, extracted core
+     - ss_cold temp=85
+     - channel analog blocks, extracted core, operating point
      - met
    * - DC leakage into the summing node at 85 C, mismatch samples
      - at least -20, at most 20
-     - 3.027
+     - -0.64535
      - pA
-     - tt temp=85 sample 7
-     - channel, extracted core
+     - tt temp=85 sample 2
+     - channel analog blocks, extracted core, operating point
      - met
    * - integrator loop phase margin, detector 1 to 50 pF
      - at least 55
@@ -332,7 +332,7 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - model against transistors, charge per count
      - at least -1, at most 1
-     - 0.1785
+     - 0.1836
      - %
      - ff_hot
      - model, from block runs on the extracted core
@@ -465,7 +465,7 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - missed, pending
    * - steering switch resistance times the injection capacitor, worse side
      - at most 1
-     - 0.70935
+     - 0.71125
      - ns
      - ss_cold
      - extracted core
@@ -486,14 +486,14 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - met
    * - net steering-switch charge into the summing node a count
      - at least -0.2, at most 0.2
-     - -0.039583
+     - -0.039035
      - fC
      - ff_hot
      - extracted core
      - met
    * - net steering-switch charge a count, mismatch samples
      - at least -0.2, at most 0.2
-     - -0.65623
+     - -0.65613
      - fC
      - tt sample 7
      - extracted core
@@ -648,7 +648,7 @@ one more step from that run (``benches/trim.py``).
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit ea69faa. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 707a669. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -683,7 +683,7 @@ The table below gives the procedure run on the model at each corner, from the mo
      - 17
      - -0.076
      - 0
-     - 0.093
+     - 0.094
      - +0.216
      - 0
 
@@ -700,7 +700,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit ea69faa.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 707a669.
 
 .. list-table::
    :header-rows: 1
@@ -856,7 +856,7 @@ via is a single cut.
 
 A steering switch has BOT and its own side in series, 51 ohm on the
 summing side and 58 ohm on the reference side. The table below sets these
-against the switches' resistance from the CI run of commit e777b70: the
+against the switches' resistance from the CI run of commit 707a669: the
 steering bench's time constant of each side over the bottom-plate
 capacitance C_B of the same run (``tau_sum_ns``, ``tau_ref_ns``,
 ``cb_ff``), and the reset bench's T-switch resistance. Because the time
@@ -913,15 +913,15 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``channel:spec:ota_gain_at_top``
      - amplifier gain at VA = 1.20 V is 55.1 dB at ss_cold against 60 dB (61.2 dB at 1.10 V), and 46.5 dB at the crossing of ff, 85 C and 1.62 V (ota bench, make crossings): the folding source and its cascode leave saturation at the top of the output range at 1.62 V; full scale at that crossing still gave -0.33% and -0.24% (full_scale bench at ff_hot with vdd 1.62, one CI run of commit a176101, not a standing row because of CI time)
    * - ``channel:spec:ota_offset``
-     - amplifier input offset sigma 0.704 mV over ten tt samples against 0.7 mV (ota bench, extracted core); the run of commit a176101, whose netlist drew other samples, gave 0.548 mV; the offset trim nulls the quantum asymmetry that it causes
+     - amplifier input offset sigma 0.704 mV over ten tt samples against 0.7 mV (ota_offset bench, extracted core); the run of commit a176101, whose netlist drew other samples, gave 0.548 mV; the offset trim nulls the quantum asymmetry that it causes
    * - ``channel:spec:comparator_offset``
-     - comparator offset sigma 6.63 mV over ten tt samples against 5 mV (comparator bench): samples 10 and 8 read +12.0 and -14.4 mV, which have not been examined; the run of commit a176101, whose netlist drew other samples, gave 3.35 mV; conversion_zero and the full-scale rows are met
+     - comparator offset sigma 6.63 mV over ten tt samples against 5 mV (comparator_offset bench): samples 10 and 8 read +12.0 and -14.4 mV, which have not been examined; the run of commit a176101, whose netlist drew other samples, gave 3.35 mV; conversion_zero and the full-scale rows are met
    * - ``channel:spec:offset_dac_span_below``
      - the 16 codes below the centre move the summing node 3.46 mV at tt and 3.00 mV at ss_cold against 16 x 0.24 mV (offset_dac bench): the step follows the amplifier's gm, 0.18 mV at ss_cold, and a unit large enough for ss_cold would pass the 20 uA budget at ff_hot; the ten mismatch samples of the quantum bench trim to offset codes well inside the range
    * - ``channel:spec:offset_dac_span_above``
      - the 15 codes above the centre move the summing node 3.25 mV at tt and 2.82 mV at ss_cold against 16 x 0.24 mV (offset_dac bench), for the reason above
    * - ``channel:spec:steering_injection_mismatch``
-     - net steering charge over ten tt mismatch samples spans -0.66 to +0.58 fC against 0.2 fC (steering bench, extracted core; the run of commit a176101, whose netlist drew other samples, gave -0.09 to +0.32 fC): Vt mismatch between the gates and their half-size dummies; the offset trim nulls it with the rest of Q+ - Q- on every die
+     - net steering charge over ten tt mismatch samples spans -0.66 to +0.58 fC against 0.2 fC (steering_injection bench, extracted core; the run of commit a176101, whose netlist drew other samples, gave -0.09 to +0.32 fC): Vt mismatch between the gates and their half-size dummies; the offset trim nulls it with the rest of Q+ - Q- on every die
    * - ``channel:spec:trim_rise_tau``
      - top-plate rise tail 2.83 ns at ss_cold, worst code, against 1.5 ns, and over 1.5 ns at every corner (pulse_driver bench): the idle group buses that the shared-select mux hangs on the string; per-tap enables cut it to about 1.9 ns but made the channel transient ten times slower
    * - ``channel:spec:pulse_fall_tau``
@@ -930,15 +930,11 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
      - 3.25 kohm at ss_cold against 3 kohm (trim_string bench): 2.0 kohm of string at mid codes plus mux and pull-up
    * - ``channel:spec:trim_tap_capacitance``
      - 0.60 to 0.75 pF against 0.5 pF, Cinj included (trim_string bench): the idle group buses on the string
-   * - ``offset_search_step``
-     - the trim search takes the offset step from its two runs even when their gain codes differ, which at ss_cold left Q+ - Q- at +0.21% after trim (doc/failures.rst 5.8); quantum_trimmed is met there at +0.13%, and the fix (the measured step only at one gain code) is not made yet
    * - ``crossing_misses``
      - the crossings are run (make crossings, doc/crossings.rst) and no block stops working there; the blocks that miss budgets there are not mended: amplifier gain at the top of the range (46.5 dB at ff, 85 C, 1.62 V), offset trim span (ss, 0 C, 1.62 V, passives low), top-plate rise tail at every crossing, fall tail 0.54 ns (ss, passives low), trim tap resistance 3.04 kohm (ff, passives high) and capacitance at every crossing
    * - ``core_wiring_resistance``
-     - the core is extracted with capacitance only, so wiring resistance at the steering and reset switches (second review case S2) is not simulated; an RC extraction of the channel's transients was not run
+     - the core is extracted with capacitance only; the wiring in series with the steering and reset switches, estimated from the drawn wires of layout/core.tcl at the kit's typical sheet and via resistances (doc/datasheet.rst 10), is 18 to 58 ohm a path, above 1% of the steering switch at every corner and of the reset T-switch at ff_hot, and is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - CI misses its 30-minute aim and the 180 CPU-minute budget on 8 cores: 2145 s of wall time and 239 CPU-minutes in the run named in the README, with nothing else running, whose section 3 gives the split; the extracted channel simulates at about 52 s of CPU per microsecond alone and 2.4 times slower with eight runs side by side, every trimming bench makes two or three 1.8 us trim runs, and the leakage rows simulate 50 us at every corner and sample
-   * - ``extracted_label``
-     - tool: signoff's table labels every channel row 'on the schematic' although the core inside every channel bench is its extracted layout; the README says which figures come from the extracted layout
+     - CI takes 1127 s of wall time, within its 25 minutes, but 123.3 CPU-minutes against 120 on 8 cores (.ci/run on a fresh clone of commit 707a669, README section 3, two-core time there too); three cuts are recorded in doc/failures.rst 5.12, and the same benches took 3.5 CPU-minutes more or less from run to run with the load beside them
 
 .. generated pending end

@@ -127,7 +127,9 @@ gives the outcome of each.
        gives it its layout key, so every channel row, the full-scale rows
        at both polarities and every corner among them, simulates the
        extracted core. The extraction is capacitance only, so wiring
-       resistance at the switches is still not simulated. The steering
+       resistance at the switches is still not simulated. An estimate from
+       the drawn wires (``doc/datasheet.rst`` section 10) puts it at 18 to
+       58 ohm a path, above 1% of the steering switch. The steering
        block bench runs on the extracted core too, and found the first
        drawn driver's gap and charge out of budget (``doc/failures.rst``
        6.8).

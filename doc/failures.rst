@@ -428,39 +428,47 @@ from schematic runs in plain ngspice unless a note says otherwise.
    count a polarity.
 
    ``make trim-method`` (``studies/trim_method.toml``) trims at each corner
-   and sample, then reads Q+ and Q- at the trimmed codes from a trim run
-   (count), from the LATCHED readings 0.5 us apart of a 1.8 us record of
-   the former trim stimulus (latch), and from every count of that record,
-   nine to eleven a polarity (long). It ran through ``signoff sim`` on the
-   extracted core, on the working tree that became commit 081512e. The
-   table gives the codes, Q+ and Q- in fC by each method, and the gap of
-   the count method's Q+ - Q- from the other two in measured offset steps.
+   and sample, then reads Q+ and Q- at the trimmed codes from a run of the
+   final-codes kind (count), from the LATCHED readings 0.5 us apart of a
+   1.8 us record of the former trim stimulus (latch), and from every count
+   of that record, nine to eleven a polarity (long). It ran through
+   ``signoff sim`` on the extracted core, on the bench code of commit
+   e7daa24. The table gives the codes, Q+ and Q- in fC by each method, and
+   the gap of the count method's Q+ - Q- from the other two in the offset
+   step that the search measured.
 
    ==============  ======  ===============  ===============  ===============  =====  =====
    Run             Codes   Count Q+, Q-     Latch Q+, Q-     Long Q+, Q-      Latch  Long
    ==============  ======  ===============  ===============  ===============  =====  =====
-   tt              30, 15  199.633 199.628  199.627 199.636  199.629 199.630  0.09   0.04
-   tt, sample 1    30, 10  199.803 199.763  199.808 199.779  199.807 199.762  0.07   0.03
-   tt, sample 2    30, 10  199.560 199.535  199.578 199.549  199.569 199.539  0.03   0.03
-   tt, sample 3    30, 12  199.706 199.696  199.677 199.681  199.684 199.684  0.09   0.06
-   tt, sample 4    30, 10  199.622 199.636  199.641 199.627  199.627 199.649  0.19   0.04
-   tt, sample 5    30, 21  199.603 199.638  199.593 199.650  199.596 199.632  0.13   0.01
-   tt, sample 6    30, 14  199.816 199.785  199.813 199.793  199.814 199.776  0.07   0.04
-   tt, sample 7    30, 20  199.610 199.538  199.627 199.559  199.623 199.552  0.03   0.01
-   tt, sample 8    31, 16  200.384 200.346  200.378 200.344  200.380 200.331  0.02   0.07
-   tt, sample 9    30, 12  199.595 199.620  199.597 199.625  199.590 199.621  0.01   0.03
+   tt              30, 15  199.633 199.626  199.627 199.636  199.629 199.630  0.10   0.05
+   tt, sample 1    30, 10  199.803 199.768  199.808 199.779  199.807 199.762  0.04   0.06
+   tt, sample 2    30, 10  199.560 199.517  199.578 199.549  199.569 199.539  0.09   0.08
+   tt, sample 3    30, 12  199.706 199.676  199.677 199.681  199.684 199.684  0.24   0.21
+   tt, sample 4    30, 11  199.677 199.585  199.727 199.575  199.708 199.567  0.39   0.33
+   tt, sample 5    30, 21  199.603 199.596  199.593 199.650  199.596 199.632  0.41   0.28
+   tt, sample 6    30, 14  199.816 199.784  199.813 199.793  199.814 199.776  0.08   0.03
+   tt, sample 7    30, 20  199.610 199.533  199.627 199.559  199.623 199.552  0.06   0.04
+   tt, sample 8    31, 16  200.384 200.340  200.378 200.344  200.380 200.331  0.06   0.03
+   tt, sample 9    30, 12  199.595 199.611  199.597 199.625  199.590 199.621  0.07   0.09
    tt, sample 10   30, 13  199.593 199.521  199.595 199.533  199.594 199.518  0.06   0.03
-   ss_cold         6, 15   200.009 200.077  200.026 200.063  200.022 200.069  0.19   0.13
-   ff_hot          60, 16  200.257 200.300  200.258 200.314  200.257 200.305  0.08   0.03
+   ss_cold         6, 16   200.047 200.007  200.100 200.018  200.086 200.024  0.29   0.16
+   ff_hot          60, 16  200.257 200.301  200.258 200.314  200.257 200.305  0.08   0.02
    ==============  ======  ===============  ===============  ===============  =====  =====
 
-   Each polarity of the count method lies within 0.011% of the long record
-   and 0.015% of the latch method, and its Q+ - Q- within 0.13 of an offset
-   step of the long record and 0.19 of the latch method, against the half
-   step allowed. The search reached the same codes as the former one at tt
-   and at all ten samples (quantum bench of the former search, ``signoff
-   sim`` at tt on commit da46652). The measured offset step was 0.147 to
-   0.168 fC over the samples and 0.155 to 0.160 fC at the corners.
+   Each polarity of the count method lies within 0.020% of the long record
+   and 0.027% of the latch method, and its Q+ - Q- within 0.33 of an offset
+   step of the long record and 0.41 of the latch method, against the half
+   step allowed. Samples 3 to 5 and ss_cold show the largest gaps: a run
+   sized for counts within 5% of 200 fC sometimes holds two counts a
+   polarity in place of three when they fall nine clocks apart, and one
+   count reads to about 0.04 fC. An earlier form of the search, whose runs
+   allowed for the whole trim range, kept every gap within 0.13 of a step
+   on the same corners and samples. The search reached the same codes as
+   the former one at tt and at nine of the ten samples, and offset code 11
+   in place of 10 at sample 4 (quantum bench of the former search,
+   ``signoff sim`` at tt on commit da46652). The offset step measured at
+   the lever was 0.137 to 0.169 fC over the samples and 0.139 to 0.164 fC
+   at the corners.
 
 5.11 Block decks cut to the figures of their rows
    The four block benches with a mismatch row ran their whole deck at each
@@ -519,6 +527,42 @@ from schematic runs in plain ngspice unless a note says otherwise.
    samples (``signoff sim`` of both comparator benches on the working tree
    after commit e777b70, against the CI run of that commit).
    ``comparator.sp`` clears the stop before its decision runs.
+
+5.12 CI over its 120 CPU-minutes (open)
+   The CI run of commit da46652 took 239 CPU-minutes on 8 cores and
+   7323 s on two. Each row below is a ``.ci/run`` on a fresh clone with an
+   empty HOME, on 8 cores, and names what it added to the one before.
+
+   ========  =========================================================  ====  =====
+   Commit    Change                                                     Wall  CPU
+   ========  =========================================================  ====  =====
+   081512e   count readings in the trim (5.10), leakage at an           1299  134.9
+             operating point (5.9), one levels file
+   e777b70   tstop written in full, lean decks for the mismatch         1251  130.7
+             rows (5.11), one-count drift runs, trimmed sizing
+   e7daa24   one simulation at a time in a bench, comparator sweep      1295  123.3
+             stopped at the trip, one-count agreement run
+   707a669   conversion windows of 1 us, the logic flow on one thread   1127  123.3
+   ========  =========================================================  ====  =====
+
+   Wall time is in seconds and CPU time in CPU-minutes. In the first run the
+   three 125 MHz full-scale runs stopped at their second trim run, because
+   the deck cut the stop time to six digits, so its CPU time is short by
+   about 13 CPU-minutes. In the third, other simulations ran beside the
+   planted faults for their last minutes. The quantum and full-scale
+   benches, unchanged between the last two runs, took 35.3 and 33.1
+   CPU-minutes in the third and 39.0 and 35.5 in the fourth, where more of
+   them ran side by side: their CPU time grows with the load beside them,
+   about 41 s a simulated microsecond alone and 46 s six at once. Cause of
+   the miss: the full-scale rows, with two windows of 2 us at every corner
+   and again at 125 MHz, take a third of the CPU time, and each of the 24
+   trims two runs. Not yet tried: a faster ramp at the polarity turn of the
+   trim runs (about 5 CPU-minutes) and fewer benches side by side. Dropping
+   the third segment of the second trim run, which moves the offset code
+   (5.8), saves about 4.4 CPU-minutes but left ss_cold at -0.57 of an offset
+   step after trim (``signoff sim`` of the quantum bench at tt and ss_cold on
+   the working tree after commit e7daa24 with the segment removed), so the
+   segment stays.
 
 6. Core layout
 ==============
