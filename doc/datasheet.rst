@@ -935,6 +935,6 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only; the wiring in series with the steering and reset switches, estimated from the drawn wires of layout/core.tcl at the kit's typical sheet and via resistances (doc/datasheet.rst 10), is 18 to 58 ohm a path, above 1% of the steering switch at every corner and of the reset T-switch at ff_hot, and is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - CI takes 1127 s of wall time, within its 25 minutes, but 123.3 CPU-minutes against 120 on 8 cores (.ci/run on a fresh clone of commit 707a669, README section 3, two-core time there too); three cuts are recorded in doc/failures.rst 5.12, and the same benches took 3.5 CPU-minutes more or less from run to run with the load beside them
+     - CI takes 1127 s of wall time, within its 25 minutes, but 123.3 CPU-minutes against 120 on 8 cores (.ci/run on a fresh clone of commit 707a669; on two cores the same commit took 3342 s and 109.2 CPU-minutes, README section 3); three cuts are recorded in doc/failures.rst 5.12, and the same benches took 3.5 CPU-minutes more or less from run to run with the load beside them
 
 .. generated pending end

@@ -193,10 +193,12 @@ child processes, as .ci/run prints it.
 | Run | Wall time | CPU time |
 |---|---|---|
 | 8 cores | 1127 s (18.8 minutes) | 123.3 CPU-minutes |
-| 2 cores | TWO_CORE_WALL | TWO_CORE_CPU |
+| 2 cores | 3342 s (55.7 minutes) | 109.2 CPU-minutes |
 
 The 8-core run meets the 25-minute aim and misses the 120 CPU-minute aim
-by 3.3 CPU-minutes, which stays open in `signoff/pending`. The CI of
+by 3.3 CPU-minutes, which stays open in `signoff/pending`. The two-core
+run meets its 80-minute aim and gave the same specification tables; its
+CPU time is lower because only two simulations ran at once. The CI of
 commit da46652 took 2129 s and 239 CPU-minutes on 8 cores and 7323 s on
 two. The CPU time came down from the trim runs, which read every count at
 its own loading edge (`doc/failures.rst` 5.10), the leakage rows, now two
