@@ -194,9 +194,11 @@ child processes, as .ci/run prints it.
 |---|---|---|
 | 8 cores | 1127 s (18.8 minutes) | 123.3 CPU-minutes |
 | 2 cores | 3342 s (55.7 minutes) | 109.2 CPU-minutes |
+| 8 cores, commit 95f10a1 (documents and one test after 707a669) | 1051 s (17.5 minutes) | 113.1 CPU-minutes |
 
 The 8-core run meets the 25-minute aim and misses the 120 CPU-minute aim
-by 3.3 CPU-minutes, which stays open in `signoff/pending`. The two-core
+by 3.3 CPU-minutes, and the later run of the same benches stayed 6.9
+CPU-minutes inside it, so the aim stays open in `signoff/pending`. The two-core
 run meets its 80-minute aim and gave the same specification tables; its
 CPU time is lower because only two simulations ran at once. The CI of
 commit da46652 took 2129 s and 239 CPU-minutes on 8 cores and 7323 s on
