@@ -80,6 +80,15 @@ trim-method: logic layout
 		--out build/trim_method/ends -j $$(nproc); } > build/trim_method.log 2>&1; \
 		status=$$?; cat build/trim_method.log; exit $$status
 
+# Trim record: the search at every sign-off corner, written into
+# benches/trim_codes.txt; runs in build/trim_record
+.PHONY: trim-record
+trim-record: logic layout
+	rm -rf build/trim_record
+	signoff sim studies/trim_record.toml trim_record --corner tt,ss_cold,ff_hot --samples 0 \
+		--out build/trim_record -j 3
+	$(PYTHON) scripts/trim_record.py build/trim_record/spec/values.csv
+
 # Input charge noise estimate by .noise, and the poly segment's noise,
 # outside CI; figures in build/noise.log, runs in build/noise
 .PHONY: noise

@@ -2,7 +2,11 @@
 # full_scale.py
 # Full-scale conversion and power at the corner's trim code
 #------------------------------------------------------------------------------
-"""Trims at 27 C and 1.8 V, then converts +-96% of the maximum rate."""
+"""Takes the corner's trim codes, then converts +-96% of the maximum rate.
+
+At the 100 MHz clock the codes come from the trim record, which the quantum
+bench checks against its own search at every corner; at any other clock the
+bench trims at 27 C and 1.8 V at that clock."""
 
 import flow
 import harness
@@ -41,7 +45,10 @@ def stimulus(current):
 def main():
     corner = harness.Corner.from_environment()
     logic = logic_power()
-    (code, offset), _, _ = trim.search(corner)
+    if corner.fclk == trim.RECORD_CLOCK:
+        code, offset = trim.recorded_codes(corner)
+    else:
+        (code, offset), _, _ = trim.search(corner)
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
 

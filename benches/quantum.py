@@ -2,8 +2,9 @@
 # quantum.py
 # Charge per count, trimmed and untrimmed, both polarities
 #------------------------------------------------------------------------------
-"""Trims at 27 C and 1.8 V, then measures Q+ and Q- at the row's conditions,
-at full scale, and at every pairing of the drift temperatures and supplies."""
+"""Trims at 27 C and 1.8 V, checks the trim record, then measures Q+ and Q-
+at the row's conditions and at full scale; or, at the recorded codes, at
+every pairing of the drift temperatures and supplies."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -44,20 +45,26 @@ def worse_polarity_pct(run):
 def main():
     corner = harness.Corner.from_environment()
     drift = drift_conditions(os.environ)
+    if drift:
+        # The run at the trim condition checks the record at every corner.
+        code, offset = trim.recorded_codes(corner)
+        harness.print_figure("trim_code", code)
+        harness.print_figure("offset_code", offset)
+        drift_figures(corner, code, offset, drift)
+        return
+
     (code, offset), runs, step = trim.search(corner)
     nominal = runs[(harness.NOMINAL_CODE, harness.NOMINAL_OFFSET)]
     harness.print_figure("trim_code", code)
     harness.print_figure("offset_code", offset)
+    if not harness.is_mismatch_sample(corner):
+        harness.print_figure("record_codes_off", trim.record_codes_off(trim.recorded_codes(corner), (code, offset)))
     harness.print_figure("offset_step_fc", step * 1e15)
     harness.print_figure("untrimmed_error_pct",
                          measure.error_pct(0.5 * (nominal.q_pos + nominal.q_neg)))
     harness.print_figure("untrimmed_asymmetry_pct",
                          measure.error_pct(nominal.q_pos) - measure.error_pct(nominal.q_neg))
-
-    if drift:
-        drift_figures(corner, code, offset, drift)
-    else:
-        condition_figures(corner, code, offset, runs, step)
+    condition_figures(corner, code, offset, runs, step)
 
 
 def condition_figures(corner, code, offset, runs, step):

@@ -4,7 +4,9 @@
 #------------------------------------------------------------------------------
 """Trim at 27 C and 1.8 V for the process corner, as on the tester."""
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import harness
 import measure
@@ -14,6 +16,12 @@ TRIM_VDD = 1.8
 TRIM_CURRENT = 2.4e-6
 RAMP_SWING = 0.06
 TRIM_STEPS = 2
+
+# Trim record: the codes of the search at each process corner, at the trim
+# condition and the 100 MHz clock. The quantum bench trims afresh at every
+# corner and checks the record; benches that only need the codes read it.
+RECORD = Path(__file__).resolve().parent / "trim_codes.txt"
+RECORD_CLOCK = 100e6
 
 # Quantum run timing. Each polarity lasts long enough for READINGS counts
 # at the slowest count, with the largest Cint. Runs at the nominal codes
@@ -151,3 +159,56 @@ def search(corner):
     second = measure_quanta(corner, "trim1", *codes, header, lever=True)
     runs = {(first.code, first.offset): first, codes: second}
     return next_codes(second, second.offset_step), runs, second.offset_step
+
+
+def read_record(text):
+    """Codes by corner name from the lines 'corner code offset'."""
+    codes = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+)\s+(\d+)\s+(\d+)", line)
+        if not match:
+            raise measure.MeasureError(f"trim record not understood: {line}")
+        name, code, offset = match.group(1), int(match.group(2)), int(match.group(3))
+        if name in codes:
+            raise measure.MeasureError(f"trim record names {name} twice")
+        if code >= measure.TRIM_CODES or offset >= measure.OFFSET_CODES:
+            raise measure.MeasureError(f"trim record: codes of {name} out of range")
+        codes[name] = (code, offset)
+    if not codes:
+        raise measure.MeasureError("trim record holds no codes")
+    return codes
+
+
+def recorded_codes(corner, text=None):
+    """The corner's (code, offset) from the record, which serves only the
+    record's clock and a corner without mismatch."""
+    if corner.fclk != RECORD_CLOCK:
+        raise measure.MeasureError(f"trim record holds codes at {RECORD_CLOCK:g} Hz, not {corner.fclk:g} Hz")
+    if text is None:
+        try:
+            text = RECORD.read_text()
+        except OSError as error:
+            raise measure.MeasureError(f"trim record: {error}") from None
+    codes = read_record(text)
+    if corner.name not in codes:
+        raise measure.MeasureError(f"trim record has no codes for {corner.name}")
+    return codes[corner.name]
+
+
+def record_codes_off(recorded, codes):
+    """Codes by which the record misses a fresh search: gain plus offset."""
+    return abs(recorded[0] - codes[0]) + abs(recorded[1] - codes[1])
+
+
+def main():
+    corner = harness.Corner.from_environment()
+    (code, offset), _, _ = search(corner)
+    harness.print_figure("trim_code", code)
+    harness.print_figure("offset_code", offset)
+
+
+if __name__ == "__main__":
+    harness.bench_main("trim_record", main)

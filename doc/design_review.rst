@@ -153,11 +153,17 @@ gives the outcome of each.
      - A full-scale bench that trims at the row's supply and temperature
        hides the drift from the trim condition.
      - Fixed
-     - Every command bench trims at 27 C and 1.8 V for its process corner
-       (``benches/trim.py``), then measures at the row's conditions with
-       that code.
+     - Every command bench uses the trim at 27 C and 1.8 V for its process
+       corner (``benches/trim.py``), then measures at the row's conditions
+       with that code. The quantum bench and the conversion bench search
+       for the codes themselves; the drift runs and the 100 MHz full-scale
+       runs take them from the trim record (``benches/trim_codes.txt``),
+       which the quantum bench checks against its own search at every
+       corner in the same run. The 125 MHz full-scale runs search at their
+       own clock.
      - ``full_scale`` rows at ``ss_cold`` and ``ff_hot``;
-       ``tests/test_harness.py`` checks the header override.
+       ``tests/test_harness.py`` checks the header override; the
+       ``trim_record`` row.
    * - S5
      - The 5 ns preparatory fall of a -1 count passes through the driver
        and the VREF-side switch in series; at 1.5 ns the unmoved charge is

@@ -543,6 +543,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
    e7daa24   one simulation at a time in a bench, comparator sweep      1295  123.3
              stopped at the trip, one-count agreement run
    707a669   conversion windows of 1 us, the logic flow on one thread   1127  123.3
+   95f10a1   documents only                                             1051  113.1
    ========  =========================================================  ====  =====
 
    Wall time is in seconds and CPU time in CPU-minutes. In the first run the
@@ -563,6 +564,41 @@ from schematic runs in plain ngspice unless a note says otherwise.
    step after trim (``signoff sim`` of the quantum bench at tt and ss_cold on
    the working tree after commit e7daa24 with the segment removed), so the
    segment stays.
+
+   Load beside a run. The first trim run of the quantum bench at tt (deck
+   of the 95f10a1 run, 0.69 us) took 25.6 s of CPU alone and 25.6 to
+   25.8 s each with four copies at once, but 27.3 to 31.2 s with five,
+   29.7 to 34.2 s with six and 30.3 to 34.2 s with eight (``/usr/bin/time``
+   of each ngspice). Past four runs at once the eight cores of this machine
+   share their resources, so the same benches cost up to a fifth more CPU
+   time when signoff runs eight side by side, and how long they overlap
+   sets the spread between runs. Fewer benches side by side would not pay:
+   four at once would take the simulations to about 27 minutes of wall
+   time, past the 25-minute aim.
+
+   Simulator tolerance. With any XSPICE device in the circuit ngspice
+   lowers ``trtol`` from 7 to 1 (log line "Reducing trtol to 1 for xspice
+   'A' devices"). The same deck with ``set xtrtol=7`` ran in 21.4 s in
+   place of 26.0 s with 38% fewer Newton iterations, but moved Q+ by
+   -0.33 fC, Q- by +0.32 fC and Cint by 0.4%, two offset steps, so the
+   lower tolerance stays.
+
+   Faster ramp at the polarity turn. The first reading of the new polarity
+   must come after any extra current ends, and that reading comes about
+   four clocks after the window is crossed. At the smallest swing across
+   the window this bounds the saving to about 40 ns a run, about 2.5
+   CPU-minutes in all, and would need the trim-method study again, so it
+   was not made.
+
+   Trim record. The drift runs and the 100 MHz full-scale runs each
+   searched again for the codes that the quantum bench finds at the same
+   corner, six searches of 1.78 us in all. They now take the codes from
+   ``benches/trim_codes.txt``, written by ``make trim-record``, and the
+   ``trim_record`` row fails when the quantum bench's own search at a
+   corner finds other codes. ``signoff sim`` of the quantum bench (tt, two
+   samples) and of the full-scale bench (tt, both clocks) on the working
+   tree after commit f8a711d gave the same codes and figures as the run of
+   95f10a1, and the drift invocation took 130 s of CPU in place of 214 s.
 
 6. Core layout
 ==============

@@ -172,7 +172,11 @@ corner and sample (`doc/failures.rst` 5.10), and `make noise` gives the input ch
 noise estimate (`doc/datasheet.rst`, section 8). `make flow` runs the flow
 bench alone in `build/flow`, and `make logic-power` rewrites the routed
 logic's power record, `flow/logic_power.txt`, which the `power` row adds to
-the transistors' power.
+the transistors' power. `make trim-record` runs the trim search at the three
+sign-off corners and rewrites the trim record, `benches/trim_codes.txt`. The
+drift runs and the 100 MHz full-scale runs take their codes from it, and the
+`trim_record` row fails when the quantum bench's own search at any corner
+finds other codes.
 
 ## 3. Simulation rate and CI time
 
