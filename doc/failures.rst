@@ -528,7 +528,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
    after commit e777b70, against the CI run of that commit).
    ``comparator.sp`` clears the stop before its decision runs.
 
-5.12 CI over its 120 CPU-minutes (open)
+5.12 CI over its 120 CPU-minutes (fixed)
    The CI run of commit da46652 took 239 CPU-minutes on 8 cores and
    7323 s on two. Each row below is a ``.ci/run`` on a fresh clone with an
    empty HOME, on 8 cores, and names what it added to the one before.
@@ -544,6 +544,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
              stopped at the trip, one-count agreement run
    707a669   conversion windows of 1 us, the logic flow on one thread   1127  123.3
    95f10a1   documents only                                             1051  113.1
+   44fc74d   trim record for the drift and 100 MHz full-scale runs      1026  110.3
    ========  =========================================================  ====  =====
 
    Wall time is in seconds and CPU time in CPU-minutes. In the first run the
@@ -599,6 +600,12 @@ from schematic runs in plain ngspice unless a note says otherwise.
    samples) and of the full-scale bench (tt, both clocks) on the working
    tree after commit f8a711d gave the same codes and figures as the run of
    95f10a1, and the drift invocation took 130 s of CPU in place of 214 s.
+
+   Result: the run of commit 44fc74d took 1026 s and 110.3 CPU-minutes on
+   8 cores, and 3228 s and 104.7 CPU-minutes as ``taskset -c 0,1
+   .ci/run``, with the same specification tables in both. The same benches
+   of 707a669 and 95f10a1 took 123.3 and 113.1 CPU-minutes on 8 cores, so
+   the CPU time of one run can differ from the next by up to a tenth.
 
 6. Core layout
 ==============
