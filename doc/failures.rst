@@ -528,7 +528,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
    after commit e777b70, against the CI run of that commit).
    ``comparator.sp`` clears the stop before its decision runs.
 
-5.12 CI over its 120 CPU-minutes (fixed)
+5.12 CI over its 120 CPU-minutes (open)
    The CI run of commit da46652 took 239 CPU-minutes on 8 cores and
    7323 s on two. Each row below is a ``.ci/run`` on a fresh clone with an
    empty HOME, on 8 cores, and names what it added to the one before.
@@ -545,6 +545,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
    707a669   conversion windows of 1 us, the logic flow on one thread   1127  123.3
    95f10a1   documents only                                             1051  113.1
    44fc74d   trim record for the drift and 100 MHz full-scale runs      1026  110.3
+   2ac7697   documents only                                             1258  133.9
    ========  =========================================================  ====  =====
 
    Wall time is in seconds and CPU time in CPU-minutes. In the first run the
@@ -603,9 +604,15 @@ from schematic runs in plain ngspice unless a note says otherwise.
 
    Result: the run of commit 44fc74d took 1026 s and 110.3 CPU-minutes on
    8 cores, and 3228 s and 104.7 CPU-minutes as ``taskset -c 0,1
-   .ci/run``, with the same specification tables in both. The same benches
-   of 707a669 and 95f10a1 took 123.3 and 113.1 CPU-minutes on 8 cores, so
-   the CPU time of one run can differ from the next by up to a tenth.
+   .ci/run``, with the same specification tables in both. The run of
+   commit 2ac7697, the same benches, took 1258 s and 133.9 CPU-minutes
+   with the same tables: every bench took a fifth more CPU time. The
+   trim deck above, run alone, took 25.6 s of CPU before these runs and
+   32.3 s right after the last, so the machine itself ran about a quarter
+   slower then. Cause of the open miss: the CPU time of the same benches
+   follows the speed of the machine, and 110 CPU-minutes leaves too little
+   room for it. Every run met the 25-minute and 80-minute aims. The aim
+   stays open after the attempts recorded here.
 
 6. Core layout
 ==============
