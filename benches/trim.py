@@ -187,6 +187,8 @@ def recorded_codes(corner, text=None):
     record's clock and a corner without mismatch."""
     if corner.fclk != RECORD_CLOCK:
         raise measure.MeasureError(f"trim record holds codes at {RECORD_CLOCK:g} Hz, not {corner.fclk:g} Hz")
+    if harness.is_mismatch_sample(corner):
+        raise measure.MeasureError("trim record holds no codes for a mismatch sample")
     if text is None:
         try:
             text = RECORD.read_text()

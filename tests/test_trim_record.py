@@ -18,9 +18,10 @@ CASES = ROOT / "tests" / "cases"
 
 
 class Corner:
-    def __init__(self, name, fclk=100e6):
+    def __init__(self, name, fclk=100e6, header="header_nominal.spice"):
         self.name = name
         self.fclk = fclk
+        self.header = CASES / header
 
 
 def test_writer_keeps_both_codes_of_each_corner():
@@ -76,6 +77,8 @@ def test_record_serves_only_its_clock_and_its_corners():
         trim.recorded_codes(Corner("tt", fclk=125e6), "tt 30 15\n")
     with pytest.raises(MeasureError):
         trim.recorded_codes(Corner("ff_hot"), "tt 30 15\n")
+    with pytest.raises(MeasureError):
+        trim.recorded_codes(Corner("tt", header="header_sample.spice"), "tt 30 15\n")
 
 
 def test_committed_record_names_every_signoff_corner():
