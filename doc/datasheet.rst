@@ -205,7 +205,7 @@ about 3.6 pA of its own (``doc/failures.rst`` 5.9).
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit d9c0e34 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 1162e16 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +655,7 @@ one more step from that run (``benches/trim.py``).
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit d9c0e34. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 1162e16. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -707,7 +707,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit d9c0e34.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 1162e16.
 
 .. list-table::
    :header-rows: 1
@@ -942,6 +942,6 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only; the wiring in series with the steering and reset switches, estimated from the drawn wires of layout/core.tcl at the kit's typical sheet and via resistances (doc/datasheet.rst 10), is 18 to 58 ohm a path, above 1% of the steering switch at every corner and of the reset T-switch at ff_hot, and is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - CI took 1026 s of wall time and 110.3 CPU-minutes on 8 cores for commit 44fc74d, but 1258 s and 133.9 CPU-minutes at commit 2ac7697 and 1436 s and 156.7 CPU-minutes at commit d9c0e34 with the same benches, against 120 CPU-minutes (fresh clones, README section 3); a trim deck alone took 25.6 s of CPU before these runs and 32.3 and 33.3 s after the later two, so the machine ran a quarter to a third slower; on two cores 44fc74d took 3228 s and 104.7 CPU-minutes; the wall-time aims are met in every run; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them
+     - the same benches took 110.3 CPU-minutes on 8 cores for commit 44fc74d, 133.9 for 2ac7697, 156.7 for d9c0e34 and 117.2 for 1162e16, against 120 CPU-minutes, in 1026, 1258, 1436 and 1093 s of wall time (fresh clones, README section 3); one trim deck alone took 25.6 to 38.3 s of CPU at four times between these runs, so the speed of the machine moved by a third; on two cores 44fc74d took 3228 s and 104.7 CPU-minutes; the wall-time aims are met in every run; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them
 
 .. generated pending end

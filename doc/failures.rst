@@ -547,6 +547,7 @@ from schematic runs in plain ngspice unless a note says otherwise.
    44fc74d   trim record for the drift and 100 MHz full-scale runs      1026  110.3
    2ac7697   documents only                                             1258  133.9
    d9c0e34   the trim record refused to a mismatch sample               1436  156.7
+   1162e16   studies and documents only                                 1093  117.2
    ========  =========================================================  ====  =====
 
    Wall time is in seconds and CPU time in CPU-minutes. In the first run the
@@ -609,10 +610,12 @@ from schematic runs in plain ngspice unless a note says otherwise.
    commit 2ac7697, the same benches, took 1258 s and 133.9 CPU-minutes
    with the same tables: every bench took a fifth more CPU time. The run
    of commit d9c0e34, the same benches again, took 1436 s and 156.7
-   CPU-minutes with the same tables. The trim deck above, run alone, took
-   25.6 s of CPU before these runs, 32.3 s right after the second and
-   33.3 s right after the third, so the machine itself ran about a
-   quarter to a third slower then. Cause of the open miss: the CPU time of the same benches
+   CPU-minutes, and the run of commit 1162e16 1093 s and 117.2
+   CPU-minutes, all with the same tables. The trim deck above, run alone,
+   took 25.6 s of CPU before these runs, 32.3 s right after the second,
+   33.3 s right after the third and 38.3 s right after the fourth: the
+   speed of the machine itself moves by a third from hour to hour, and the
+   deck alone does not follow the CI runs closely. Cause of the open miss: the CPU time of the same benches
    follows the speed of the machine, and 110 CPU-minutes leaves too little
    room for it. Every run met the 25-minute and 80-minute aims. The aim
    stays open after the attempts recorded here.
