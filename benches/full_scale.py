@@ -8,6 +8,8 @@ At the 100 MHz clock the codes come from the trim record, which the quantum
 bench checks against its own search at every corner; at any other clock the
 bench trims at 27 C and 1.8 V at that clock."""
 
+import os
+
 import flow
 import harness
 import measure
@@ -42,8 +44,68 @@ def stimulus(current):
     ), release
 
 
+# Detector runs: one window a polarity of about 14 counts
+DETECTOR_WINDOW = 0.6e-6
+
+
+def detector_stimulus(current):
+    release = 50e-9
+    turn = 2 * release + DETECTOR_WINDOW + 0.1e-6
+    return harness.Stimulus(
+        tstop=2 * turn,
+        current=[(0.0, current), (turn, -current)],
+        reset=[(release, 0)],
+        latches=[2 * release, 2 * release + DETECTOR_WINDOW,
+                 turn + 2 * release, turn + 2 * release + DETECTOR_WINDOW],
+    ), turn
+
+
+def load_edge_miss(record, readings, detector, clock_period):
+    """Detector charge not yet through the amplifier at each load edge: the
+    detector node at the edge against its level one clock before the charge
+    edge of the count that the load follows."""
+    misses = []
+    for reading in readings:
+        charge_edge = reading["time"] - 2 * clock_period
+        before = measure.value_at(record["time"], record["det"], charge_edge - clock_period)
+        at_load = measure.value_at(record["time"], record["det"], reading["time"])
+        misses.append(detector * (at_load - before))
+    return misses
+
+
+def detector_figures(corner, code, offset, detectors):
+    """Counts plus residual at +-full scale with each detector."""
+    current = full_scale_current(corner.fclk)
+    bench, turn = detector_stimulus(current)
+    period = 1.0 / corner.fclk
+    header = harness.header_text(corner)
+    errors = []
+    for farads in detectors:
+        name = harness.detector_name(farads)
+        nodes = harness.RECORD_NODES + ["det"]
+        deck = harness.channel_deck(corner, bench, code, nodes, header, offset=offset, detector=farads)
+        record = harness.run(corner, f"detector_{name}", deck, bench.tstop)
+        readings = harness.readings(record, 0.5 * corner.vdd)
+        start, stop = trim.ramp_window(50e-9, period, current)
+        cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
+        pairs = [measure.reading_pair(readings, 0.05e-6, turn), measure.reading_pair(readings, turn, bench.tstop)]
+        for sign, label, (first, second) in zip((1, -1), ("pos", "neg"), pairs):
+            errors.append(measure.conversion_error_pct(sign * current, first, second, cint))
+            harness.print_figure(f"detector_{name}_error_{label}_pct", errors[-1])
+            miss = load_edge_miss(record, [second], farads, period)[0]
+            harness.print_figure(f"detector_{name}_load_miss_{label}_fc", miss * 1e15)
+    harness.print_figure("detector_error_pct", measure.worse(errors))
+
+
 def main():
     corner = harness.Corner.from_environment()
+    detectors = harness.detectors_from_environment(os.environ)
+    if detectors:
+        code, offset = trim.recorded_codes(corner)
+        harness.print_figure("trim_code", code)
+        harness.print_figure("offset_code", offset)
+        detector_figures(corner, code, offset, detectors)
+        return
     logic = logic_power()
     if corner.fclk == trim.RECORD_CLOCK:
         code, offset = trim.recorded_codes(corner)

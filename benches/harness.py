@@ -115,7 +115,7 @@ class Corner:
 # Bench conditions that reach the command through its environment. signoff
 # also writes them into the header as .param lines, which ngspice cannot
 # parse when they hold a list, so the header drops them.
-BENCH_PARAMETERS = ("drift_temps", "drift_vdds")
+BENCH_PARAMETERS = ("drift_temps", "drift_vdds", "detectors")
 
 
 def header_text(corner, temp=None, vdd=None):
@@ -130,6 +130,30 @@ def header_text(corner, temp=None, vdd=None):
             line = f".temp {value:g}" if pattern.startswith(r"^\.temp") else f".param vdd={value:g}"
             text = re.sub(pattern, line, text, flags=re.M)
     return text
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def detectors_from_environment(environment):
+    """Detector capacitances of SIGNOFF_DETECTORS ('1p 50p'), or none if unset."""
+    text = environment.get("SIGNOFF_DETECTORS")
+    if text is None:
+        return []
+    farads = []
+    for word in text.split():
+        match = re.fullmatch(r"(\d+(?:\.\d+)?)([fpnu])", word)
+        if not match:
+            raise MeasureError(f"detector capacitance not understood: {word}")
+        farads.append(float(match.group(1)) * SPICE_SCALE[match.group(2)])
+    if not farads:
+        raise MeasureError("detector list is empty")
+    return farads
+
+
+def detector_name(farads):
+    """'50p' for 50e-12 F."""
+    return f"{farads * 1e12:g}p"
 
 
 def is_mismatch_sample(corner):
@@ -195,7 +219,8 @@ class Stimulus:
         return self.digital(changes, start=(code >> bit) & 1)
 
 
-def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NOMINAL_OFFSET):
+def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NOMINAL_OFFSET,
+                 detector=DETECTOR_FARADS):
     """Whole channel with bench sources, detector and loads."""
     period = 1.0 / corner.fclk
     lines = [
@@ -234,7 +259,7 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NO
         "",
         "* Detector: current source and its capacitance, 100 ohm to IN",
         f"Idet 0 det {stimulus.current_source()}",
-        f"Cdet det 0 {DETECTOR_FARADS:g}",
+        f"Cdet det 0 {detector:g}",
         f"Rdet det in {DETECTOR_OHMS:g}",
         "",
         "* Channel",
@@ -321,12 +346,12 @@ def readings(record, threshold):
         raise MeasureError(f"record lacks {missing}") from None
 
 
-def count_readings(record, threshold):
+def count_readings(record, threshold, settle_clocks=3):
     """A reading at every count of a channel record saved with SEQUENCE_NODES."""
     from measure import count_readings as readings_of_counts
     try:
         return readings_of_counts(record["time"], record["xchannel.steer"], record["xchannel.pulseb"],
-                                  record["clk"], record["va"], threshold)
+                                  record["clk"], record["va"], threshold, settle_clocks)
     except KeyError as missing:
         raise MeasureError(f"record lacks {missing}") from None
 

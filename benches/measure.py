@@ -138,6 +138,16 @@ def count_readings(time, steer, pulse_n, clock, va, threshold, settle_clocks=3):
     return readings
 
 
+def settled_readings(readings, clock_period):
+    """Readings taken before the next count's steering rise, half a clock
+    ahead of its charge edge; a later reading holds part of that count."""
+    kept = []
+    for reading, following in zip(readings, readings[1:] + [None]):
+        if following is None or reading["time"] < following["charge_edge"] - 0.5 * clock_period:
+            kept.append(reading)
+    return kept
+
+
 def segment_pair(readings, sign, start, stop):
     """First and last reading of one polarity between start and stop."""
     inside = [r for r in readings if r["sign"] == sign and start <= r["time"] <= stop]

@@ -20,6 +20,14 @@ FULL_SCALE_CURRENT = 4.8e-6
 DRIFT_READINGS = 2
 
 
+# Detector runs read VA seven clocks after a charge edge, five time
+# constants of the summing node at 50 pF, and only where no count follows
+# sooner: there, at 2.4 uA, counts come in pairs four clocks apart, so half
+# of them read.
+DETECTOR_READINGS = 6
+DETECTOR_SETTLE_CLOCKS = 7
+
+
 def drift_conditions(environment):
     """Pairings of SIGNOFF_DRIFT_TEMPS and SIGNOFF_DRIFT_VDDS, or none if both are unset."""
     temps = environment.get("SIGNOFF_DRIFT_TEMPS")
@@ -45,6 +53,15 @@ def worse_polarity_pct(run):
 def main():
     corner = harness.Corner.from_environment()
     drift = drift_conditions(os.environ)
+    detectors = harness.detectors_from_environment(os.environ)
+    if drift and detectors:
+        raise measure.MeasureError("drift pairings and detectors are separate runs")
+    if detectors:
+        code, offset = trim.recorded_codes(corner)
+        harness.print_figure("trim_code", code)
+        harness.print_figure("offset_code", offset)
+        detector_figures(corner, code, offset, detectors)
+        return
     if drift:
         # The run at the trim condition checks the record at every corner.
         code, offset = trim.recorded_codes(corner)
@@ -110,6 +127,25 @@ def drift_figures(corner, code, offset, drift):
         errors.append(worse_polarity_pct(drift_run))
         harness.print_figure(f"drift_{temp:g}C_{vdd:g}V_error_pct".replace(".", "p"), errors[-1])
     harness.print_figure("drift_error_pct", measure.worse(errors))
+
+
+def detector_figures(corner, code, offset, detectors):
+    """Q+ and Q- with each detector, at the codes trimmed with 10 pF."""
+    header = harness.header_text(corner)
+    with ThreadPoolExecutor(max_workers=harness.SIMULATIONS_AT_ONCE) as pool:
+        futures = [pool.submit(trim.measure_quanta, corner, f"detector_{harness.detector_name(farads)}", code,
+                               offset, header, readings=DETECTOR_READINGS, detector=farads,
+                               settle_clocks=DETECTOR_SETTLE_CLOCKS)
+                   for farads in detectors]
+        runs = [future.result() for future in futures]
+    errors = []
+    for farads, run in zip(detectors, runs):
+        name = harness.detector_name(farads)
+        harness.print_figure(f"detector_{name}_q_pos_fc", run.q_pos * 1e15, 6)
+        harness.print_figure(f"detector_{name}_q_neg_fc", run.q_neg * 1e15, 6)
+        errors.append(worse_polarity_pct(run))
+        harness.print_figure(f"detector_{name}_error_pct", errors[-1])
+    harness.print_figure("detector_error_pct", measure.worse(errors))
 
 
 if __name__ == "__main__":

@@ -107,22 +107,25 @@ def quantum_stimulus(plan, offset, lever, clock_period):
 
 
 def measure_quanta(corner, name, code, offset, header, current=TRIM_CURRENT, lever=False,
-                   readings=READINGS, trimmed=True):
+                   readings=READINGS, trimmed=True, detector=harness.DETECTOR_FARADS,
+                   settle_clocks=SETTLE_CLOCKS):
     """Q+ and Q- at one pair of codes, from the counts of each polarity read
-    at their own loading edges, and the offset step where the run has a lever."""
+    settle_clocks after their charge edges and before the next count, and the
+    offset step where the run has a lever."""
     period = 1.0 / corner.fclk
     plan = Plan.for_current(current, period, readings, trimmed)
     stimulus = quantum_stimulus(plan, offset, lever, period)
     nodes = harness.RECORD_NODES + harness.SEQUENCE_NODES
-    deck = harness.channel_deck(corner, stimulus, code, nodes, header, offset=offset)
+    deck = harness.channel_deck(corner, stimulus, code, nodes, header, offset=offset, detector=detector)
     record = harness.run(corner, name, deck, stimulus.tstop)
     threshold = 0.5 * float(record["vdd"].mean())
 
-    counts = harness.count_readings(record, threshold)
+    # COUNT is checked against every count; a late reading drops the last ones.
     latched = harness.readings(record, threshold)
     if len(latched) != 1:
         raise measure.MeasureError(f"{name}: {len(latched)} latched readings, expected 1")
-    measure.check_counts(counts, {"time": 0.0, "count": 0}, latched[0])
+    measure.check_counts(harness.count_readings(record, threshold), {"time": 0.0, "count": 0}, latched[0])
+    counts = measure.settled_readings(harness.count_readings(record, threshold, settle_clocks), period)
 
     cint = measure.integrator_capacitance(record["time"], record["va"], current,
                                           *ramp_window(RELEASE, period, current))

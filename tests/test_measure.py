@@ -320,3 +320,20 @@ def test_check_counts_against_latched_step():
         measure.check_counts(readings, {"time": 0.0, "count": 0}, {"time": 50e-9, "count": 2})
     with pytest.raises(MeasureError):
         measure.check_counts(readings, {"time": 0.0, "count": 0}, {"time": 50e-9, "count": -1})
+
+
+def test_settled_readings_drop_a_reading_after_the_next_steering_rise():
+    period = 10e-9
+    readings = [{"time": 40e-9, "charge_edge": 10e-9}, {"time": 80e-9, "charge_edge": 50e-9},
+                {"time": 200e-9, "charge_edge": 110e-9}]
+    # The first reading, at 40 ns, precedes the second count's steering rise at 45 ns.
+    assert measure.settled_readings(readings, period) == readings
+    # Read six clocks later, the first two hold part of the count after them.
+    late = [dict(r, time=r["time"] + 60e-9) for r in readings]
+    assert measure.settled_readings(late, period) == [late[2]]
+
+
+def test_settled_readings_keep_the_last_and_an_empty_list():
+    assert measure.settled_readings([], 10e-9) == []
+    only = [{"time": 1e-6, "charge_edge": 0.9e-6}]
+    assert measure.settled_readings(only, 10e-9) == only
