@@ -1,13 +1,14 @@
 Integrator loop gain of the core, broken at the feedback pin
 *------------------------------------------------------------------------------
 * loop_gain.sp
-* Integrator loop phase margin against detector capacitance
+* Integrator loop phase margin over detector and output level
 *------------------------------------------------------------------------------
 * The drawn core's configuration lists the core alone, so the blocks around
 * it come from their schematics here; the channel's drops these copies.
 .include ../circuits/bias.spice
 .include ../circuits/comparator.spice
 .param cdet=10p
+.param va=0.9
 .param probe=0
 .param offset=16
 .param trim=0
@@ -43,10 +44,22 @@ Cload_lo lo 0 2f
 * sets the operating point, its pole lies near 80 Hz.
 Vprobe vfb va dc 0 ac {1-probe}
 Iprobe 0 va dc 0 ac {probe}
-Rdc in vfb 1G
+Rdc in level_shift 1G
+
+* Output level: VA sits va - VREF above IN at DC. The source has no AC
+* part, so the loop sees the same 1 Gohm path at every level. ngspice's
+* gmin draws about 4 pA through that path and leaves VA about 4 mV below
+* va, so the deck prints the level it reached.
+Vlevel vfb level_shift dc {va-level_vref}
 
 .control
 set num_threads=1
+
+* Operating point of the output
+op
+let va_level_v = v(va)
+print va_level_v
+
 ac dec 40 1k 10G
 let vx1 = v(va)
 let vy1 = v(vfb)

@@ -46,24 +46,42 @@ def return_ratio(frequency, cout, rfb, cfb, gm=1e-3, rout=1e6):
     return gm * output * (1 / (s * cfb)) / feedback
 
 
-def expected_margin(cout, rfb, cfb):
+def expected_margin(cout, rfb, cfb, rout=1e6):
+    ratio = lambda frequency: return_ratio(frequency, cout, rfb, cfb, rout=rout)
     low, high = 1.0, 1e12
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(return_ratio(middle, cout, rfb, cfb)) > 1:
+        if abs(ratio(middle)) > 1:
             low = middle
         else:
             high = middle
-    return 180 + math.degrees(math.atan2(return_ratio(low, cout, rfb, cfb).imag,
-                                         return_ratio(low, cout, rfb, cfb).real))
+    return 180 + math.degrees(math.atan2(ratio(low).imag, ratio(low).real))
 
 
-def run(tmp_path, deck):
+def level_deck(shift, rout):
+    """The loop of two_pole_deck around a 0.9 V reference, its output level
+    moved by a DC source in series with the feedback resistor."""
+    return f"""known loop at an output level
+.param probe=0
+Vreference reference 0 0.9
+Gamp va 0 in reference 1m
+Rout va 0 {rout}
+Cout va 0 1p
+Vprobe vfb va dc 0 ac {{1-probe}}
+Iprobe 0 va dc 0 ac {{probe}}
+Vlevel vfb shift dc {shift}
+Rfb shift in 1k
+Cfb in 0 1p
+{probe_section()}.end
+"""
+
+
+def run(tmp_path, deck, figure="pm_deg"):
     path = tmp_path / "deck.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=tmp_path)
-    found = re.search(r"^pm_deg\s*=\s*(\S+)", result.stdout, flags=re.M)
+    found = re.search(rf"^{figure}\s*=\s*(\S+)", result.stdout, flags=re.M)
     return found and float(found.group(1))
 
 
@@ -86,3 +104,14 @@ def test_loop_without_crossover_gives_no_margin(tmp_path):
     # A loop gain under 0 dB everywhere has no crossover; the probe must not report one.
     deck = two_pole_deck("1p", "1k", "1p").replace("Gamp va 0 in 0 1m", "Gamp va 0 in 0 1n")
     assert run(tmp_path, deck) is None
+
+
+@pytest.mark.parametrize("shift, rout", [(0.19, 1e6), (-0.20, 1e6), (0.19, 2e5), (-0.20, 2e5)])
+def test_level_source_moves_output_only(tmp_path, shift, rout):
+    # The level source sets the output's DC point and is a short at AC, so the
+    # margin is that of the loop without it, at 60 dB and at 46 dB of gain.
+    gain = 1e-3 * rout
+    level = gain * (0.9 + shift) / (1 + gain)
+    assert run(tmp_path, level_deck(shift, rout), "va_level_v") == pytest.approx(level, abs=1e-4)
+    expected = expected_margin(1e-12, 1e3, 1e-12, rout)
+    assert run(tmp_path, level_deck(shift, rout)) == pytest.approx(expected, abs=1.0)
