@@ -98,10 +98,11 @@ noise: layout
 		--out build/noise > build/noise.log 2>&1; \
 		status=$$?; cat build/noise.log; exit $$status
 
-# Block benches once at each corner crossing, outside CI; figures in
+# Block benches at each corner crossing, outside CI; figures in
 # build/crossings.log, runs in build/crossings
 CROSSINGS := ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high
-BLOCK_BENCHES := ota offset_dac steering reset_switch comparator pulse_driver trim_string
+BLOCK_BENCHES := ota offset_dac steering reset_switch comparator pulse_driver trim_string \
+	loop_gain
 
 .PHONY: crossings
 crossings: layout

@@ -13,8 +13,8 @@ Block benches at the corner crossings
 The sign-off corners join the slow process to the cold end, the low supply
 and high resistors and capacitors, and the fast process to the hot end, the
 high supply and low passives. The ranges of the specification also allow
-the three crossings below. Every block bench runs once at each of them,
-outside CI, before the corners count as closed.
+the three crossings below. Every block bench runs at each of them, outside
+CI, before the corners count as closed.
 
 ====================  =======  ======  ===========  =====================
 Crossing              Process  Supply  Temperature  Resistors, capacitors
@@ -28,28 +28,31 @@ ff_hot_passives_high  ff       1.98 V  85 C         high
 ======
 
 ``crossings/blocks.toml`` holds the crossings, the cells of
-``signoff/channel.toml`` and the seven block benches. After ``make all``,
-which builds the core's layout, ``make crossings`` runs the command below.
-The figures below are from that run on the core drawn at commit a176101.
-It keeps its summary in ``build/crossings.log`` and each run's deck and log,
-with every figure the bench prints, in
-``build/crossings/spec/BENCH/CROSSING``.
+``signoff/channel.toml``, the eight block benches and the loop's margin
+row. After ``make all``, which builds the core's layout, ``make crossings``
+runs the command below. The figures below are from that command, run with
+``-j 2`` on commit 997fa89. It keeps its summary in ``build/crossings.log``
+and each run's deck and log, with every figure the bench prints, in
+``build/crossings/spec/BENCH/CROSSING``. The whole run took 11 CPU-minutes.
 
 .. code-block:: sh
 
    signoff sim crossings/blocks.toml ota offset_dac steering reset_switch \
-       comparator pulse_driver trim_string \
+       comparator pulse_driver trim_string loop_gain \
        --corner ff_hot_low_supply,ss_cold_passives_low,ff_hot_passives_high \
        --out build/crossings -j $(nproc)
 
-Each bench runs once at each crossing, without mismatch. The core is its
-extracted layout (capacitance only, extracted by signoff from
-``build/layout/core.gds``), and the bias, comparators, pulse driver, trim
-string and interface cells are schematics with estimated wire loads. The
-figures of the amplifier, offset trim, steering and reset switch therefore
-come from the extracted layout. Those of the comparator, pulse driver and
-trim string come from their schematics, loaded by or driving the extracted
-core. Rows that need mismatch samples (the offset sigmas) are not run here.
+Each bench runs once at each crossing, without mismatch, except the loop
+gain bench, which runs at each pairing of its row's three detectors and
+three output levels. The core is its extracted layout (capacitance only,
+extracted by signoff from ``build/layout/core.gds``), and the bias,
+comparators, pulse driver, trim string and interface cells are schematics
+with estimated wire loads. The figures of the amplifier, offset trim,
+steering, reset switch and loop therefore come from the extracted layout,
+with the bias and comparators from their schematics. Those of the
+comparator, pulse driver and trim string come from their schematics, loaded
+by or driving the extracted core. Rows that need mismatch samples (the
+offset sigmas) are not run here.
 
 Every bench ran to its end at every crossing, and no block stops working
 at any of them. Section 4 lists the budgets that are missed.
@@ -78,7 +81,7 @@ gain_090_db           >= 60       62.1               65.3                  66.1
 gain_110_db           >= 60       53.8 *             61.2                  64.7
 gain_120_db           >= 60       46.5 *             55.1 *                63.6
 gain_worst_db         >= 60       46.5 *             55.1 *                63.6
-offset_mv                         -1.04              -0.73                 -1.00
+offset_mv                         -0.38              -0.25                 -0.34
 level_error_mv                    0.74               0.51                  0.57
 ====================  ==========  =================  ====================  ====================
 
@@ -92,19 +95,19 @@ of the centre.
 ====================  ==========  =================  ====================  ====================
 Figure                Budget      ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
 ====================  ==========  =================  ====================  ====================
-code0_mv                          -5.19              -3.74                 -5.18
-code15_mv                         -1.29              -0.91                 -1.25
-centre_mv                         -1.04              -0.73                 -1.00
-code17_mv                         -0.78              -0.55                 -0.74
-code31_mv                         2.86               2.09                  2.91
-balanced_mv                       -0.127             -0.075                -0.089
+code0_mv                          -4.53              -3.26                 -4.51
+code15_mv                         -0.63              -0.43                 -0.59
+centre_mv                         -0.38              -0.25                 -0.34
+code17_mv                         -0.12              -0.06                 -0.08
+code31_mv                         3.52               2.57                  3.57
+balanced_mv                       0.531              0.407                 0.571
 step_mv               about 0.24  0.260              0.188                 0.261
 step_centre_mv                    0.255              0.184                 0.256
 min_step_mv           > 0         0.250              0.179                 0.251
 max_step_mv                       0.261              0.189                 0.262
 span_below_mv         >= 3.84     4.15               3.00 *                4.17
 span_above_mv         >= 3.84     3.90               2.82 *                3.92
-current_max_ua        <= 20       18.8               16.5                  19.5
+current_max_ua        <= 20       16.3               14.3                  17.0
 ====================  ==========  =================  ====================  ====================
 
 3.3 Steering
@@ -123,14 +126,14 @@ gap_to_sum_ns           0.2 to 1    0.56               0.77                  0.3
 gap_to_ref_ns           0.2 to 1    0.56               0.77                  0.39
 injection_fc            +-0.2       -0.04              -0.02                 -0.05
 cint_pf                             2.015              1.761                 2.280
-cb_ff                               359                325                   387
-vsum_offset_mv                      -1.00              -0.70                 -0.98
-offset_term_fc                      -0.36              -0.23                 -0.38
-extra_charge_fc                     -0.40              -0.25                 -0.43
-extra_charge_repeat_fc              -0.001             0.002                -0.002
-q_plus_fc                           198.2              173.1                 225.5
-q_minus_fc                          198.8              173.6                 226.1
-asymmetry_pct                       -0.33              -0.25                 -0.23
+cb_ff                               359                324                   387
+vsum_offset_mv                      -0.34              -0.22                 -0.32
+offset_term_fc                      -0.12              -0.07                 -0.12
+extra_charge_fc                     -0.16              -0.10                 -0.18
+extra_charge_repeat_fc              -0.002             0.002                 -0.003
+q_plus_fc                           198.4              173.3                 225.8
+q_minus_fc                          198.6              173.4                 225.8
+asymmetry_pct                       -0.09              -0.07                 -0.003
 ======================  ==========  =================  ====================  ====================
 
 3.4 Reset switch
@@ -213,11 +216,43 @@ tap_tau_ns                        1.94               1.71                  2.20
 tap_tau_code                      32                 32                    32
 ====================  ==========  =================  ====================  ====================
 
+3.8 Integrator loop
+-------------------
+
+The ``loop_gain`` bench breaks the loop at the feedback pin of the core,
+with the reset open, the steering on VREF, both comparators on VA and the
+detector through 100 ohm. A DC source in series with the 1 Gohm operating-
+point path sets VA, which reached 0.696 to 0.698, 0.896 to 0.898 and 1.086
+to 1.088 V for the three levels below. Each figure is the phase margin in
+degrees at the detector capacitance and output level in its name, at
+offset code 16. The specification's limit is 55 degrees.
+
+====================  ==========  =================  ====================  ====================
+Figure                Limit       ff_hot_low_supply  ss_cold_passives_low  ff_hot_passives_high
+====================  ==========  =================  ====================  ====================
+pm_deg 1 pF 0.70 V    >= 55       60.08              59.11                 60.15
+pm_deg 1 pF 0.90 V    >= 55       60.04              59.10                 59.94
+pm_deg 1 pF 1.09 V    >= 55       61.25              59.36                 59.93
+pm_deg 10 pF 0.70 V   >= 55       89.20              89.84                 89.74
+pm_deg 10 pF 0.90 V   >= 55       89.20              89.83                 89.65
+pm_deg 10 pF 1.09 V   >= 55       89.85              89.97                 89.64
+pm_deg 50 pF 0.70 V   >= 55       102.48             104.85                102.91
+pm_deg 50 pF 0.90 V   >= 55       102.68             104.98                102.94
+pm_deg 50 pF 1.09 V   >= 55       104.19             105.38                103.02
+crossover_mhz 1 pF                112.3 to 114.6     132.1 to 133.4        120.1 to 120.6
+====================  ==========  =================  ====================  ====================
+
+The margin moves by at most 1.5 degrees over the output range at any
+crossing. It is highest at the top of the range at ff_hot_low_supply, where
+the amplifier's gain falls (3.1). The lowest margin, 59.10 degrees at
+ss_cold_passives_low, is that of the ss_cold sign-off corner within 0.01
+degree.
+
 4. Budgets missed
 =================
 
-The comparator, the reset switch and the string current meet their budgets
-at every crossing. The misses are listed below.
+The comparator, the reset switch, the string current and the loop's phase
+margin meet their budgets at every crossing. The misses are listed below.
 
 ====================  ============================================  ==================================
 Block                 Miss                                          Crossings
