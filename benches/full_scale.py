@@ -60,17 +60,12 @@ def detector_stimulus(current):
     ), turn
 
 
-def load_edge_miss(record, readings, detector, clock_period):
-    """Detector charge not yet through the amplifier at each load edge: the
-    detector node at the edge against its level one clock before the charge
-    edge of the count that the load follows."""
-    misses = []
-    for reading in readings:
-        charge_edge = reading["time"] - 2 * clock_period
-        before = measure.value_at(record["time"], record["det"], charge_edge - clock_period)
-        at_load = measure.value_at(record["time"], record["det"], reading["time"])
-        misses.append(detector * (at_load - before))
-    return misses
+def load_edge_miss(record, reading, detector, clock_period):
+    """Detector charge not yet through the amplifier at a reading's load edge."""
+    try:
+        return measure.load_edge_miss(record["time"], record["det"], reading["time"], detector, clock_period)
+    except KeyError as missing:
+        raise measure.MeasureError(f"record lacks {missing}") from None
 
 
 def detector_figures(corner, code, offset, detectors):
@@ -92,7 +87,7 @@ def detector_figures(corner, code, offset, detectors):
         for sign, label, (first, second) in zip((1, -1), ("pos", "neg"), pairs):
             errors.append(measure.conversion_error_pct(sign * current, first, second, cint))
             harness.print_figure(f"detector_{name}_error_{label}_pct", errors[-1])
-            miss = load_edge_miss(record, [second], farads, period)[0]
+            miss = load_edge_miss(record, second, farads, period)
             harness.print_figure(f"detector_{name}_load_miss_{label}_fc", miss * 1e15)
     harness.print_figure("detector_error_pct", measure.worse(errors))
 
@@ -116,7 +111,7 @@ def main():
 
     current = full_scale_current(corner.fclk)
     bench, release = stimulus(current)
-    nodes = harness.RECORD_NODES + harness.power_nodes()
+    nodes = harness.RECORD_NODES + harness.power_nodes() + ["det"]
     header = harness.header_text(corner)
     record = harness.run(corner, "full_scale", harness.channel_deck(corner, bench, code, nodes, header, offset=offset),
                          bench.tstop)
@@ -126,11 +121,14 @@ def main():
     cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
     harness.print_figure("cint_pf", cint * 1e12)
 
+    period = 1.0 / corner.fclk
     first, second = measure.reading_pair(readings, 0.05e-6, 2.2e-6)
     harness.print_figure("error_pos_pct", measure.conversion_error_pct(current, first, second, cint))
+    harness.print_figure("load_miss_pos_fc", load_edge_miss(record, second, harness.DETECTOR_FARADS, period) * 1e15)
     window_pos = (first["time"], second["time"])
     first, second = measure.reading_pair(readings, 2.25e-6, 4.45e-6)
     harness.print_figure("error_neg_pct", measure.conversion_error_pct(-current, first, second, cint))
+    harness.print_figure("load_miss_neg_fc", load_edge_miss(record, second, harness.DETECTOR_FARADS, period) * 1e15)
     window_neg = (first["time"], second["time"])
 
     pairs = harness.power_pairs(record)

@@ -148,6 +148,15 @@ def settled_readings(readings, clock_period):
     return kept
 
 
+def load_edge_miss(time, detector_node, load_edge, detector, clock_period):
+    """Charge on the detector at a load edge against its level one clock
+    before the charge edge two clocks earlier, at sequence time 3: the part
+    of the last count that the reading at that edge does not yet hold."""
+    charge_edge = load_edge - 2 * clock_period
+    before = value_at(time, detector_node, charge_edge - clock_period)
+    return detector * (value_at(time, detector_node, load_edge) - before)
+
+
 def segment_pair(readings, sign, start, stop):
     """First and last reading of one polarity between start and stop."""
     inside = [r for r in readings if r["sign"] == sign and start <= r["time"] <= stop]

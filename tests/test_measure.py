@@ -337,3 +337,22 @@ def test_settled_readings_keep_the_last_and_an_empty_list():
     assert measure.settled_readings([], 10e-9) == []
     only = [{"time": 1e-6, "charge_edge": 0.9e-6}]
     assert measure.settled_readings(only, 10e-9) == only
+
+
+def test_load_edge_miss_known_decay_and_sign():
+    period, tau, step = 10e-9, 14e-9, 3.8e-3
+    time = np.linspace(0, 200e-9, 20001)
+    charge_edge = 100e-9
+    settling = np.where(time < charge_edge, 0.0, np.exp(-(time - charge_edge) / tau))
+    load = charge_edge + 2 * period
+    expected = 50e-12 * step * math.exp(-2 * period / tau)
+    for sign in (1, -1):
+        node = 0.9 + sign * step * settling
+        miss = measure.load_edge_miss(time, node, load, 50e-12, period)
+        assert miss == pytest.approx(sign * expected, rel=1e-3)
+
+
+def test_load_edge_miss_outside_the_record_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.load_edge_miss(time, np.full(101, 0.9), 20e-9, 50e-12, 10e-9)
