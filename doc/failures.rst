@@ -620,6 +620,21 @@ from schematic runs in plain ngspice unless a note says otherwise.
    room for it. Every run met the 25-minute and 80-minute aims. The aim
    stays open after the attempts recorded here.
 
+5.13 Charge per count misread with a 50 pF detector
+   The first run of the detector row read Q+ -0.31% and Q- -1.02% at tt
+   with a 50 pF detector at the codes trimmed with 10 pF (quantum bench
+   with ``detectors = "1p 50p"`` at tt, working tree after commit ec310a8).
+   Cause: the bench read VA three clocks after each charge edge, where the
+   summing node, with a time constant of about 14 ns at 50 pF, still holds
+   part of the count, and at 2.4 uA the counts there come in pairs four
+   clocks apart. The first and last readings of a polarity stood at
+   different states of the node, the first and the second count of a pair.
+   Fix: the detector runs read VA seven clocks after a charge edge, and only
+   where no count follows sooner, with six counts a polarity. The same
+   record then gave Q+ 199.36 fC and Q- 199.54 fC (-0.32% and -0.23%).
+   The trim runs with 10 pF keep three clocks, where every reading comes
+   before the next count's steering rise, so their codes do not move.
+
 6. Core layout
 ==============
 

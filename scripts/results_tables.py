@@ -211,6 +211,56 @@ def power_split(run_root):
     return lines
 
 
+def single_run(folder, pattern):
+    """The one run folder of a bench that matches a glob."""
+    runs = sorted(folder.glob(pattern))
+    if len(runs) != 1:
+        raise RunError(f"{len(runs)} runs match {folder}/{pattern}, expected 1")
+    return runs[0]
+
+
+def detector_rows(spec, corner):
+    """Charge per count, full-scale error and load-edge miss of one corner
+    with each detector, 10 pF from the bench's own runs."""
+    try:
+        quantum = printed_figures(spec / "quantum" / f"{corner}_temp_27_vdd_1.8" / "command.log")
+        full_scale = printed_figures(spec / "full_scale" / corner / "command.log")
+        rows = [[corner, "10", f"{quantum['q_pos_fc']:.2f}", f"{quantum['q_neg_fc']:.2f}",
+                 f"{full_scale['error_pos_pct']:+.3f}", f"{full_scale['error_neg_pct']:+.3f}",
+                 f"{abs(full_scale['load_miss_pos_fc']):.1f}", f"{abs(full_scale['load_miss_neg_fc']):.1f}"]]
+        quantum = printed_figures(single_run(spec / "quantum", f"{corner}_*detectors*") / "command.log")
+        full_scale = printed_figures(single_run(spec / "full_scale", f"{corner}_*detectors*") / "command.log")
+        for name in ("1p", "50p"):
+            prefix = f"detector_{name}_"
+            rows.append([corner, name[:-1], f"{quantum[prefix + 'q_pos_fc']:.2f}",
+                         f"{quantum[prefix + 'q_neg_fc']:.2f}",
+                         f"{full_scale[prefix + 'error_pos_pct']:+.3f}",
+                         f"{full_scale[prefix + 'error_neg_pct']:+.3f}",
+                         f"{abs(full_scale[prefix + 'load_miss_pos_fc']):.1f}",
+                         f"{abs(full_scale[prefix + 'load_miss_neg_fc']):.1f}"])
+    except KeyError as missing:
+        raise RunError(f"no figure {missing} at {corner}") from None
+    rows.sort(key=lambda row: float(row[1]))
+    return rows
+
+
+def detector_table(run_root):
+    _, report_path, _ = specification_table(run_root, "channel")
+    commit, _ = run_name(run_root, report_path)
+    spec = run_root / "build" / "signoff" / "channel" / "spec"
+    rows = [row for corner in CORNERS for row in detector_rows(spec, corner)]
+    lines = [f"The table below gives, for each detector, the charge per count at 2.4 uA and 27 C, "
+             f"1.8 V with the codes trimmed with 10 pF, the full-scale error at +-4.8 uA at the "
+             f"corner's own supply and temperature, and the charge that a reading at the load "
+             f"edge misses, from the quantum and full_scale benches of the CI run of commit "
+             f"{commit} (whole channel, extracted core). The 10 pF rows come from the "
+             f"windows of 2 us, the others from windows of 0.6 us.", ""]
+    lines += list_table(["Corner", "Detector (pF)", "Q+ (fC)", "Q- (fC)", "Full scale + (%)",
+                         "Full scale - (%)", "Load-edge miss + (fC)", "Load-edge miss - (fC)"],
+                        rows, (10, 10, 10, 10, 14, 14, 16, 16))
+    return lines
+
+
 def pending_table():
     rows = [[f"``{key}``", reason] for key, reason in pending_keys().items()]
     lines = ["The table below is ``signoff/pending`` as committed with this datasheet. Keys with "
@@ -237,6 +287,7 @@ def datasheet(run_root):
     text = replace_section(text, "characteristics", characteristics(run_root))
     text = replace_section(text, "trim", trim_figures(run_root))
     text = replace_section(text, "power", power_split(run_root))
+    text = replace_section(text, "detectors", detector_table(run_root))
     text = replace_section(text, "pending", pending_table())
     path.write_text(text)
 

@@ -55,3 +55,39 @@ def test_split_fails_on_a_run_without_log(tmp_path):
 def test_split_fails_without_the_run(tmp_path):
     with pytest.raises(results_tables.RunError):
         results_tables.ci_split(tmp_path)
+
+
+def write_log(folder, figures):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def detector_runs(spec, corner, q_pos_50p):
+    write_log(spec / "quantum" / f"{corner}_temp_27_vdd_1.8", {"q_pos_fc": 200.1, "q_neg_fc": 199.9})
+    write_log(spec / "full_scale" / corner, {"error_pos_pct": 0.07, "error_neg_pct": -0.01,
+                                             "load_miss_pos_fc": -9.5, "load_miss_neg_fc": 7.4})
+    write_log(spec / "quantum" / f"{corner}_detectors_1p_50p_temp_27_vdd_1.8", {
+        "detector_1p_q_pos_fc": 199.9, "detector_1p_q_neg_fc": 199.7,
+        "detector_50p_q_pos_fc": q_pos_50p, "detector_50p_q_neg_fc": 199.5})
+    write_log(spec / "full_scale" / f"{corner}_detectors_1p_50p", {
+        "detector_1p_error_pos_pct": -0.05, "detector_1p_error_neg_pct": 0.002,
+        "detector_1p_load_miss_pos_fc": 0.01, "detector_1p_load_miss_neg_fc": 0.06,
+        "detector_50p_error_pos_pct": 0.32, "detector_50p_error_neg_pct": 0.28,
+        "detector_50p_load_miss_pos_fc": -42.9, "detector_50p_load_miss_neg_fc": 37.9})
+
+
+def test_detector_rows_in_order_of_detector_with_sizes_of_the_miss(tmp_path):
+    detector_runs(tmp_path, "tt", 199.36)
+    rows = results_tables.detector_rows(tmp_path, "tt")
+    assert [row[1] for row in rows] == ["1", "10", "50"]
+    assert rows[2][2:] == ["199.36", "199.50", "+0.320", "+0.280", "42.9", "37.9"]
+    assert rows[1][6:] == ["9.5", "7.4"]
+
+
+def test_detector_rows_fail_on_a_missing_figure_or_run(tmp_path):
+    detector_runs(tmp_path, "tt", 199.36)
+    (tmp_path / "quantum" / "tt_detectors_1p_50p_temp_27_vdd_1.8" / "command.log").write_text("trim_code = 30\n")
+    with pytest.raises(results_tables.RunError):
+        results_tables.detector_rows(tmp_path, "tt")
+    with pytest.raises(results_tables.RunError):
+        results_tables.detector_rows(tmp_path, "ss_cold")
