@@ -23,6 +23,8 @@ TIMING_LIBRARIES = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
+# The routed logic, built at 10 ns, re-timed at the 125 MHz clock
+FAST_CLOCK_NS = 8.0
 POWER_LIBRARY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 RESULTS = "results/sky130hd/channel_logic/base"
 REPORTS = "reports/sky130hd/channel_logic/base"
@@ -53,6 +55,14 @@ def worst_slack(text, kind):
         raise FlowError(f"expected one 'worst slack {kind}' line, found {len(found)}")
     if not re.fullmatch(NUMBER, found[0]):
         raise FlowError(f"worst {kind} slack is not a number: {found[0]}")
+    return float(found[0])
+
+
+def clock_period(text):
+    """The period of clk as the timing script reports it."""
+    found = re.findall(rf"^clock period clk ({NUMBER})\s*$", text, flags=re.M)
+    if len(found) != 1:
+        raise FlowError(f"expected one 'clock period clk' line, found {len(found)}")
     return float(found[0])
 
 
@@ -164,11 +174,18 @@ def run_flow(work):
     return results
 
 
-def time_corners(work, results):
+def time_corners(work, results, period=None):
+    """Worst setup and hold slack of the corners, at the SDC's own clock
+    period or at period (ns)."""
     setup, hold = {}, {}
+    clock = {} if period is None else {"LOGIC_PERIOD_NS": period}
+    suffix = "" if period is None else f"_{period:g}ns"
     for corner, library in TIMING_LIBRARIES.items():
-        text = openroad("timing.tcl", work, f"timing_{corner}.log", FLOW_RESULTS=results,
-                        TIMING_LIB=CELLS / "lib" / library, FLOW_SDC=SDC)
+        text = openroad("timing.tcl", work, f"timing_{corner}{suffix}.log", FLOW_RESULTS=results,
+                        TIMING_LIB=CELLS / "lib" / library, FLOW_SDC=SDC, **clock)
+        period_seen = clock_period(text)
+        if period is not None and abs(period_seen - period) > 1e-6:
+            raise FlowError(f"the {corner} corner was timed at {period_seen} ns, not {period} ns")
         unconstrained = unconstrained_endpoints(text)
         if unconstrained:
             raise FlowError(f"{unconstrained} unconstrained endpoints at the {corner} corner")
@@ -214,11 +231,14 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     results = run_flow(work)
     setup, hold = time_corners(work, results)
+    setup_fast_clock, hold_fast_clock = time_corners(work, results, FAST_CLOCK_NS)
     drc, antenna = check_layout(work, results)
     power = logic_power(work, results)
 
     print(f"setup_slack_ns = {setup:.4g}")
     print(f"hold_slack_ns = {hold:.4g}")
+    print(f"setup_slack_8ns_ns = {setup_fast_clock:.4g}")
+    print(f"hold_slack_8ns_ns = {hold_fast_clock:.4g}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"logic_power_mw = {power:.4g}")

@@ -65,7 +65,7 @@ EDGE = 200e-12
 RELEASE = 5e-9
 
 COUNT_NODES = [f"cnt{bit}" for bit in range(COUNT_BITS - 1, -1, -1)]
-RECORD_NODES = ["va", "clk", "latched", "vdd"] + COUNT_NODES
+RECORD_NODES = ["va", "clk", "latched", "ovr", "vdd"] + COUNT_NODES
 SEQUENCE_NODES = ["xchannel.steer", "xchannel.pulseb"]
 
 # Every source that feeds the channel, the detector aside
@@ -239,7 +239,7 @@ def channel_deck(corner, stimulus, code, saves, header, max_step=1e-9, offset=NO
         "",
         "* Channel",
         "Xchannel in va vdd 0 ibias vref vthp vthn vql vsl vsh",
-        "+ t5 t4 t3 t2 t1 t0 o4 o3 o2 o1 o0 clk rst_n reset_a latch latched",
+        "+ t5 t4 t3 t2 t1 t0 o4 o3 o2 o1 o0 clk rst_n reset_a latch latched ovr",
         "+ " + " ".join(COUNT_NODES),
         "+ channel",
         "",
@@ -316,7 +316,7 @@ def readings(record, threshold):
     from measure import latched_readings
     try:
         return latched_readings(record["time"], record["latched"], record["clk"], record["va"],
-                                [record[node] for node in COUNT_NODES], threshold)
+                                [record[node] for node in COUNT_NODES], record["ovr"], threshold)
     except KeyError as missing:
         raise MeasureError(f"record lacks {missing}") from None
 

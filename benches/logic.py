@@ -34,6 +34,12 @@ def final_figure(text, name):
     return int(found[0])
 
 
+def findings(text):
+    """The lines of a log worth printing: failures, summaries and listed cases."""
+    return [line for line in text.splitlines()
+            if re.match(r"(failed:|unknown after reset:|ran |worst |checked |latch case:|over-range:)", line)]
+
+
 def run(command, log_name):
     """Run one simulation; its log goes to the run folder, its findings to stdout."""
     if not Path(command[-1]).is_file():
@@ -45,9 +51,8 @@ def run(command, log_name):
     text = done.stdout + done.stderr
     work = Path(os.environ.get("SIGNOFF_DIR") or "build/logic_bench")
     (work / log_name).write_text(text)
-    for line in text.splitlines():
-        if re.match(r"(failed:|unknown after reset:|ran |worst |checked )", line):
-            print(line)
+    for line in findings(text):
+        print(line)
     if done.returncode != 0:
         raise LogicError(f"{command[-1]} exit status {done.returncode}")
     return text

@@ -4,14 +4,15 @@
 //------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// unknown_outputs counts output bits, of 28 (pulse_n, steer, reset_int_n,
-// latched, count[23:0]), found X or Z at any clock edge after RST_N falls.
+// unknown_outputs counts output bits, of 29 (pulse_n, steer, reset_int_n,
+// latched, ovr, count[23:0]), found X or Z at any clock edge after RST_N falls.
 module logic_reset;
 
     localparam real PERIOD_NS      = 10.0;
     localparam real SAMPLE_NS      = 0.1;
     localparam int  RESET_CLOCKS   = 4;
     localparam int  RUNNING_CLOCKS = 400;
+    localparam int  RUN_CLOCKS     = 120;
 
     // Pins as power-up leaves them
     logic        clk = 1'b0;
@@ -20,7 +21,7 @@ module logic_reset;
     logic        latch = 1'bx;
     logic        hi = 1'bx;
     logic        lo = 1'bx;
-    logic        pulse_n, steer, reset_int_n, latched;
+    logic        pulse_n, steer, reset_int_n, latched, ovr;
     logic [23:0] count;
 
     channel_logic dut (.*);
@@ -28,17 +29,17 @@ module logic_reset;
     always #(PERIOD_NS / 2) clk = ~clk;
 
     // Every output bit at every clock edge
-    logic [27:0] outputs;
-    logic [27:0] unknown_bits = '0;
+    logic [28:0] outputs;
+    logic [28:0] unknown_bits = '0;
     bit          checking = 1'b0;
     int          edges_checked = 0;
 
-    assign outputs = {pulse_n, steer, reset_int_n, latched, count};
+    assign outputs = {pulse_n, steer, reset_int_n, latched, ovr, count};
 
     always @(clk) begin
         #(SAMPLE_NS);
         if (checking) begin
-            for (int index = 0; index < 28; index++)
+            for (int index = 0; index < 29; index++)
                 if ($isunknown(outputs[index])) unknown_bits[index] = 1'b1;
             edges_checked += 1;
         end
@@ -46,10 +47,11 @@ module logic_reset;
 
     function automatic string bit_name(input int index);
         case (index)
-            27:      return "pulse_n";
-            26:      return "steer";
-            25:      return "reset_int_n";
-            24:      return "latched";
+            28:      return "pulse_n";
+            27:      return "steer";
+            26:      return "reset_int_n";
+            25:      return "latched";
+            24:      return "ovr";
             default: return $sformatf("count[%0d]", index);
         endcase
     endfunction
@@ -98,14 +100,22 @@ module logic_reset;
             if (clock == 215) reset_a = 1'b0;
         end
 
+        // Back-to-back counts long enough to set OVR, with latches
+        for (int clock = 0; clock < RUN_CLOCKS; clock++) begin
+            decide(1'b0, 1'b1);
+            latch = clock % 32 >= 28;
+        end
+        decide(1'b0, 1'b0);
+        latch = 1'b0;
+
         unknown = 0;
-        for (int index = 27; index >= 0; index--)
+        for (int index = 28; index >= 0; index--)
             if (unknown_bits[index]) begin
                 unknown += 1;
                 $display("unknown after reset: %s", bit_name(index));
             end
-        $display("checked 28 output bits at %0d clock edges from RST_N, final COUNT %h",
-                 edges_checked, count);
+        $display("checked 29 output bits at %0d clock edges from RST_N, final COUNT %h, OVR %b",
+                 edges_checked, count, ovr);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

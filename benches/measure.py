@@ -70,14 +70,14 @@ def decode_count(levels, threshold):
     return word
 
 
-def latched_readings(time, latched, clock, va, count_bits, threshold):
-    """Count and VA for every LATCHED flag.
+def latched_readings(time, latched, clock, va, count_bits, ovr, threshold):
+    """Count, OVR and VA for every LATCHED flag.
 
     VA is taken at the clock edge that loaded COUNT, the last rising clock
-    edge before the flag. The count bits are read halfway between the flag
-    and the next clock edge, where COUNT is settled.
+    edge before the flag. The count bits and OVR are read halfway between the
+    flag and the next clock edge, where they are settled.
     """
-    time, latched, clock, va = _arrays(time, latched, clock, va)
+    time, latched, clock, va, ovr = _arrays(time, latched, clock, va, ovr)
     bits = _arrays(time, *count_bits)[1:]
     flags = crossings(time, latched, threshold)
     edges = crossings(time, clock, threshold)
@@ -98,6 +98,7 @@ def latched_readings(time, latched, clock, va, count_bits, threshold):
         readings.append({
             "time": float(edge),
             "count": decode_count(levels, threshold),
+            "ovr": int(value_at(time, ovr, settled) > threshold),
             "va": value_at(time, va, edge),
         })
     return readings

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import harness
+import logic
 import measure
 import trim
 
@@ -261,6 +262,34 @@ def gain_code_quanta(corner, figures, offset):
             handle.write(f"{code},{q_pos * 1e15:.5f},{q_neg * 1e15:.5f}\n")
 
 
+# Logic bench around the model at the corner's figures and trim
+def read_logic_failures(text):
+    """The logic bench's 'failures = N' line, after a clean $finish."""
+    try:
+        return logic.final_figure(text, "failures")
+    except logic.LogicError as error:
+        raise harness.SimulationError(f"logic bench: {error}") from None
+
+
+def logic_failures(corner, gain, offset):
+    """Run the logic bench with the corner's figures.txt and trim codes, and
+    print its failures."""
+    if not logic.BENCH.is_file():
+        raise harness.SimulationError(f"no logic bench at {logic.BENCH}; run make logic-bench")
+    figures = (corner.workdir / "figures.txt").resolve()
+    result = subprocess.run([str(logic.BENCH.resolve()), f"+figures={figures}", f"+gain_code={gain}",
+                             f"+offset_code={offset}"], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (corner.workdir / "logic_bench.log").write_text(text)
+    if result.returncode != 0:
+        raise harness.SimulationError(f"logic bench exited {result.returncode}, see {corner.workdir}/logic_bench.log")
+    failures = read_logic_failures(text)
+    for line in text.splitlines():
+        if line.startswith("failed:"):
+            print(f"logic bench {line}")
+    harness.print_figure("logic_failures", failures)
+
+
 def main():
     corner = harness.Corner.from_environment()
     header = harness.header_text(corner)
@@ -304,6 +333,8 @@ def main():
     harness.print_figure("agreement_pct", measure.worse([
         100.0 * (model_pos - run.q_pos) / run.q_pos,
         100.0 * (model_neg - run.q_neg) / run.q_neg]))
+
+    logic_failures(corner, gain, offset)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ module model_bench;
     logic [5:0]  gain_code = 6'd29;
     logic [4:0]  offset_code = 5'd16;
     figures_t    figures;
-    logic        latched;
+    logic        latched, ovr;
     logic [23:0] count;
     real         va, vsum;
     logic        pulse_n, steer, reset_int_n, hi, lo;

@@ -6,7 +6,7 @@
 * The bench includes the leaf blocks and kit cells ahead of this file, and
 * defines the d_cosim model channel_logic with the built library's path.
 .subckt channel IN VA VDD VSS IBIAS VREF VTHP VTHN VQL VSL VSH
-+ T5 T4 T3 T2 T1 T0 O4 O3 O2 O1 O0 CLK RST_N RESET_A LATCH LATCHED
++ T5 T4 T3 T2 T1 T0 O4 O3 O2 O1 O0 CLK RST_N RESET_A LATCH LATCHED OVR
 + COUNT23 COUNT22 COUNT21 COUNT20 COUNT19 COUNT18 COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
 
 * Bias and core
@@ -53,11 +53,11 @@ Cwire_reset reset VSS 5f
 Ato_logic [clk_buf rst_buf reset_buf latch_buf hi_buf lo_buf]
 + [clk_d rst_d reset_d latch_d hi_d lo_d] channel_to_logic
 Alogic [clk_d rst_d reset_d latch_d hi_d lo_d]
-+ [pulse_n_d steer_d reset_n_d latched_d count_d23 count_d22 count_d21 count_d20 count_d19 count_d18 count_d17 count_d16 count_d15 count_d14 count_d13 count_d12 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5 count_d4 count_d3 count_d2 count_d1 count_d0]
++ [pulse_n_d steer_d reset_n_d latched_d ovr_d count_d23 count_d22 count_d21 count_d20 count_d19 count_d18 count_d17 count_d16 count_d15 count_d14 count_d13 count_d12 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5 count_d4 count_d3 count_d2 count_d1 count_d0]
 + channel_logic
 Afrom_logic [pulse_n_d steer_d reset_n_d] [pulse_n_a steer_a reset_n_a] channel_from_logic
-Aoutputs [latched_d count_d23 count_d22 count_d21 count_d20 count_d19 count_d18 count_d17 count_d16 count_d15 count_d14 count_d13 count_d12 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5 count_d4 count_d3 count_d2 count_d1 count_d0]
-+ [LATCHED COUNT23 COUNT22 COUNT21 COUNT20 COUNT19 COUNT18 COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0] channel_from_logic
+Aoutputs [latched_d ovr_d count_d23 count_d22 count_d21 count_d20 count_d19 count_d18 count_d17 count_d16 count_d15 count_d14 count_d13 count_d12 count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5 count_d4 count_d3 count_d2 count_d1 count_d0]
++ [LATCHED OVR COUNT23 COUNT22 COUNT21 COUNT20 COUNT19 COUNT18 COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12 COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0] channel_from_logic
 
 * Bridge thresholds at mid-supply, delays well under the cells' own
 .model channel_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}

@@ -3,8 +3,12 @@
 # Timing constraints of the channel logic
 #------------------------------------------------------------------------------
 
-# Clock
+# Clock, 10 ns unless the flow bench re-times the routed logic at another
+# period through LOGIC_PERIOD_NS
 set period 10.0
+if {[info exists ::env(LOGIC_PERIOD_NS)]} {
+    set period $::env(LOGIC_PERIOD_NS)
+}
 create_clock -name clk -period $period [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 
@@ -38,7 +42,7 @@ set_output_delay -min 0 -clock clk [get_ports {pulse_n reset_int_n}]
 set_output_delay -min 0 -clock clk -clock_fall [get_ports steer]
 
 # Outputs to the bench
-set bench_outputs [get_ports {latched count[*]}]
+set bench_outputs [get_ports {latched ovr count[*]}]
 set bench_budget 5.0
 set_load 0.020 $bench_outputs
 set_output_delay -max [expr {$period - $bench_budget}] -clock clk $bench_outputs

@@ -31,7 +31,7 @@ module power_stimulus;
     logic        latch = 1'b0;
     logic        hi = 1'b0;
     logic        lo = 1'b0;
-    logic        pulse_n, steer, reset_int_n, latched;
+    logic        pulse_n, steer, reset_int_n, latched, ovr;
     logic [23:0] count;
 
     channel_logic channel (
@@ -45,7 +45,8 @@ module power_stimulus;
         .steer       (steer),
         .reset_int_n (reset_int_n),
         .latched     (latched),
-        .count       (count)
+        .count       (count),
+        .ovr         (ovr)
     );
 
     always #(PERIOD / 2) clk = !clk;

@@ -10,6 +10,9 @@ read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_RESULTS)/6_final.spef
 
+# Clock period timed
+puts "clock period clk [get_property [get_clocks clk] period]"
+
 # Constraint coverage
 check_setup -verbose -unconstrained_endpoints
 

@@ -7,7 +7,7 @@
 // one output vector, most significant bit first in the d_cosim instance.
 module channel_cosim (
     input  logic [5:0]  in,
-    output logic [27:0] out
+    output logic [28:0] out
 );
 
     channel_logic logic_core (
@@ -17,10 +17,11 @@ module channel_cosim (
         .latch       (in[2]),
         .hi          (in[1]),
         .lo          (in[0]),
-        .pulse_n     (out[27]),
-        .steer       (out[26]),
-        .reset_int_n (out[25]),
-        .latched     (out[24]),
+        .pulse_n     (out[28]),
+        .steer       (out[27]),
+        .reset_int_n (out[26]),
+        .latched     (out[25]),
+        .ovr         (out[24]),
         .count       (out[23:0])
     );
 

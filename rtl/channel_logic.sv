@@ -1,6 +1,6 @@
 //------------------------------------------------------------------------------
 // channel_logic.sv
-// Synchronizer, count sequencer, up/down counter and latch
+// Synchronizer, sequencer, up/down counter, latch and over-range flag
 //------------------------------------------------------------------------------
 
 // Every register and output is low in the idle, reset state (pulse at VTAP,
@@ -18,7 +18,8 @@ module channel_logic (
     output logic        steer,
     output logic        reset_int_n,
     output logic        latched,
-    output logic [23:0] count
+    output logic [23:0] count,
+    output logic        ovr
 );
 
     // Comparator synchronizer, first stage on the falling edge
@@ -108,16 +109,47 @@ module channel_logic (
     end
 
     // Counter, stepped on the charge edge
-    logic [23:0] counter;
+    // Write the step as toggles of a prefix AND, not as an adder: the adder
+    // mapped to a ripple of half adders that missed an 8 ns clock by 1.1 ns
+    // at the slow corner (flow bench, routed). A bit toggles where every bit
+    // below it is 1 counting up, 0 counting down.
+    logic [23:0] counter, carry_level, toggle;
     logic        charge_edge;
 
     assign charge_edge = busy && phase == 2'd1;
+    assign carry_level = up ? counter : ~counter;
+
+    always_comb
+        for (int position = 0; position < 24; position++)
+            toggle[position] = &(carry_level | ~((24'd1 << position) - 24'd1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             counter <= 24'd0;
         else if (charge_edge)
-            counter <= up ? counter + 24'd1 : counter - 24'd1;
+            counter <= counter ^ toggle;
+    end
+
+    // Over-range: a run of back-to-back counts of one polarity
+    // run holds the starts of the present run, 1 to 15, and saturates; an
+    // idle clock or the integrator reset ends the run.
+    localparam int RUN_LIMIT = 16;
+
+    logic [3:0] run;
+    logic       run_continues, over_range;
+
+    assign run_continues = run != 4'd0 && up == start_up;
+    assign over_range    = (start_up || start_down) && run_continues && run == 4'(RUN_LIMIT - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            run <= 4'd0;
+        else if (reset_int)
+            run <= 4'd0;
+        else if (start_up || start_down)
+            run <= !run_continues ? 4'd1 : (run == 4'(RUN_LIMIT - 1) ? run : run + 4'd1);
+        else if (!busy)
+            run <= 4'd0;
     end
 
     // Latch at phase 3 or while idle, so the residual pairs with the count
@@ -125,16 +157,25 @@ module channel_logic (
 
     assign load_count = latch_request && (!busy || phase == 2'd3);
 
+    // A count started at the loading edge steps the counter after it, so
+    // its over-range belongs to the next window.
+    logic over_range_pending;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            latch_request <= 1'b0;
-            count         <= 24'd0;
-            latched       <= 1'b0;
+            latch_request      <= 1'b0;
+            count              <= 24'd0;
+            latched            <= 1'b0;
+            ovr                <= 1'b0;
+            over_range_pending <= 1'b0;
         end else begin
-            if (load_count)
+            if (load_count) begin
                 count <= counter;
-            latched       <= load_count;
-            latch_request <= (latch_request && !load_count) || (latch_meta[1] && !latch_last);
+                ovr   <= over_range_pending;
+            end
+            latched            <= load_count;
+            latch_request      <= (latch_request && !load_count) || (latch_meta[1] && !latch_last);
+            over_range_pending <= (over_range_pending && !load_count) || over_range;
         end
     end
 

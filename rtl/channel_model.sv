@@ -54,6 +54,7 @@ module channel_model
     input  figures_t    figures,
     output logic        latched,
     output logic [23:0] count,
+    output logic        ovr,
     output real         va,
     output real         vsum,
     output logic        pulse_n,
@@ -75,7 +76,8 @@ module channel_model
         .steer       (steer),
         .reset_int_n (reset_int_n),
         .latched     (latched),
-        .count       (count)
+        .count       (count),
+        .ovr         (ovr)
     );
 
     // Charge state

@@ -38,6 +38,17 @@ def test_missing_or_garbled_slack_fails():
         flow.worst_slack("worst slack max INF\n", "max")
 
 
+def test_clock_period_read_and_missing_or_repeated_fails():
+    assert flow.clock_period("clock period clk 8.000\n") == pytest.approx(8.0)
+    assert flow.clock_period("clock period clk 10\n") == pytest.approx(10.0)
+    with pytest.raises(FlowError):
+        flow.clock_period((CASES / "flow_timing_slow.log").read_text())
+    with pytest.raises(FlowError):
+        flow.clock_period("clock period clk 8.000\nclock period clk 10.000\n")
+    with pytest.raises(FlowError):
+        flow.clock_period("clock period clk fast\n")
+
+
 # Routing and antenna
 def test_drc_markers_counted_and_cut_report_fails():
     assert flow.drc_violations((CASES / "flow_drc_three.rpt").read_text()) == 3

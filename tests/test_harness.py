@@ -181,3 +181,36 @@ def test_deck_runs_to_the_whole_stop_time():
     (line,) = [line for line in deck.splitlines() if line.startswith("tran ")]
     assert float(line.split()[2]) >= stimulus.tstop
     assert "1.149125e-06" in deck
+
+
+# Channel ports
+def spice_statement(text, first):
+    """One SPICE statement, its continuation lines joined, as a word list."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_deck_meets_every_channel_port_in_order():
+    corner = harness.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."), Path("."))
+    deck = harness.channel_deck(corner, harness.Stimulus(tstop=1e-6), 29, ["va"], "* header")
+    instance = spice_statement(deck, "Xchannel")[1:-1]
+    channel = (Path(harness.__file__).resolve().parents[1] / "circuits" / harness.CHANNEL_CELLS).read_text()
+    ports = spice_statement(channel, ".subckt channel")[2:]
+    assert len(instance) == len(ports)
+    assert [node.lower() for node in instance[-27:-24]] == ["latch", "latched", "ovr"]
+    assert [port.lower() for port in ports[-27:-24]] == ["latch", "latched", "ovr"]
+    assert instance[-24:] == harness.COUNT_NODES
+
+
+def test_readings_need_the_flag_in_the_record():
+    time = [0.0, 1e-9, 2e-9]
+    record = {"time": time, "latched": time, "clk": time, "va": time}
+    record.update({node: time for node in harness.COUNT_NODES})
+    with pytest.raises(harness.MeasureError):
+        harness.readings(record, 0.9)

@@ -34,3 +34,11 @@ def test_garbled_and_missing_figures_fail():
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(LogicError):
         logic.run([str(tmp_path / "logic_bench")], "logic_bench.log")
+
+
+def test_findings_keep_listed_cases_and_leave_the_figure():
+    lines = logic.findings((CASES / "logic_bench_listed.log").read_text())
+    assert sum(line.startswith("latch case:") for line in lines) == 8
+    assert sum(line.startswith("over-range:") for line in lines) == 12
+    assert not any(line.startswith("failures") or line.startswith("- ") for line in lines)
+    assert logic.final_figure((CASES / "logic_bench_listed.log").read_text(), "failures") == 0

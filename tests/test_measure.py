@@ -59,34 +59,51 @@ def test_decode_count_rejects_wrong_width_and_nan():
 
 
 # Latched readings
-def latched_record(counts, flag_cycles, period=10e-9, delay=0.5e-9):
-    """Clock, LATCHED one clock high after the loading edge, COUNT and a VA ramp."""
+def latched_record(counts, flag_cycles, flags=None, period=10e-9, delay=0.5e-9):
+    """Clock, LATCHED one clock high after the loading edge, COUNT, OVR and a
+    VA ramp. COUNT and OVR are loaded with LATCHED and held."""
+    flags = flags or [0] * len(counts)
     time = np.arange(0, 20 * period, 0.05e-9)
     clock = np.where((time % period) >= period / 2, 1.8, 0.0)
     latched = np.zeros_like(time)
     word = np.zeros_like(time, dtype=int)
-    for cycle, count in zip(flag_cycles, counts):
+    ovr = np.zeros_like(time)
+    for cycle, count, flag in zip(flag_cycles, counts, flags):
         edge = (cycle + 0.5) * period
         latched[(time >= edge + delay) & (time < edge + delay + period)] = 1.8
         word[time >= edge + delay] = count & ((1 << 24) - 1)
+        ovr[time >= edge + delay] = 1.8 * flag
     bits = [1.8 * ((word >> bit) & 1) for bit in range(23, -1, -1)]
     va = 0.9 - 1e6 * time
-    return time, latched, clock, va, bits
+    return time, latched, clock, va, bits, ovr
 
 
 def test_latched_readings_pair_count_with_va_at_loading_edge():
-    time, latched, clock, va, bits = latched_record([3, -2], [4, 12])
-    readings = measure.latched_readings(time, latched, clock, va, bits, 0.9)
+    time, latched, clock, va, bits, ovr = latched_record([3, -2], [4, 12])
+    readings = measure.latched_readings(time, latched, clock, va, bits, ovr, 0.9)
     assert [r["count"] for r in readings] == [3, -2]
     assert readings[0]["time"] == pytest.approx(45e-9, abs=0.06e-9)
     assert readings[1]["time"] == pytest.approx(125e-9, abs=0.06e-9)
     assert readings[0]["va"] == pytest.approx(0.9 - 1e6 * 45e-9, abs=1e-4)
 
 
-def test_latched_readings_fail_without_bits():
-    time, latched, clock, va, bits = latched_record([3], [4])
+@pytest.mark.parametrize("flags", [[0, 1, 0], [1, 0, 1], [1, 1, 0]])
+def test_latched_readings_carry_the_flag_loaded_with_count(flags):
+    time, latched, clock, va, bits, ovr = latched_record([3, 7, 9], [4, 9, 14], flags)
+    readings = measure.latched_readings(time, latched, clock, va, bits, ovr, 0.9)
+    assert [r["ovr"] for r in readings] == flags
+    assert [r["count"] for r in readings] == [3, 7, 9]
+
+
+def test_latched_readings_fail_without_bits_or_flag():
+    time, latched, clock, va, bits, ovr = latched_record([3], [4])
     with pytest.raises(MeasureError):
-        measure.latched_readings(time, latched, clock, va, bits[:-1], 0.9)
+        measure.latched_readings(time, latched, clock, va, bits[:-1], ovr, 0.9)
+    with pytest.raises(MeasureError):
+        measure.latched_readings(time, latched, clock, va, bits, ovr[:-1], 0.9)
+    ovr[100] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.latched_readings(time, latched, clock, va, bits, ovr, 0.9)
 
 
 def test_reading_pair_needs_two():

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import harness
 import measure
 import model
 from measure import MeasureError
@@ -148,3 +149,41 @@ def test_model_offset_code_and_deficit_move_one_polarity(tmp_path):
     assert q_pos - q_neg == pytest.approx(0.01 * 250e-15 * 0.801, rel=0.01)
     q_pos, q_neg = model_quanta(tmp_path / "offset", NOMINAL, offset=26)
     assert q_pos - q_neg == pytest.approx(2 * 330e-15 * 10 * 0.22e-3, rel=0.01)
+
+
+# Logic bench at a corner's figures
+def test_logic_failures_read_and_garbled_fail():
+    assert model.read_logic_failures((CASES / "logic_bench_two_failures.log").read_text()) == 2
+    assert model.read_logic_failures((CASES / "logic_bench_listed.log").read_text()) == 0
+    with pytest.raises(harness.SimulationError):
+        model.read_logic_failures((CASES / "logic_reset_garbled.log").read_text())
+    with pytest.raises(harness.SimulationError):
+        model.read_logic_failures("failures = 0\n")
+
+
+def corner_in(folder):
+    return harness.Corner("tt", 1.8, 27, folder / "header.spice", folder / "cells.spice", folder, folder)
+
+
+def test_logic_failures_pass_the_corner_figures_and_codes(tmp_path, monkeypatch, capsys):
+    bench = tmp_path / "logic_bench"
+    bench.write_text('#!/bin/sh\necho "$@" > arguments.txt\necho "failures = 3"\n'
+                     'echo "- logic_bench.sv:1: Verilog \\$finish"\n')
+    bench.chmod(0o755)
+    monkeypatch.setattr(model.logic, "BENCH", bench)
+    monkeypatch.chdir(tmp_path)
+    model.logic_failures(corner_in(tmp_path), 31, 14)
+    assert "logic_failures = 3" in capsys.readouterr().out
+    arguments = (tmp_path / "arguments.txt").read_text().split()
+    assert arguments == [f"+figures={(tmp_path / 'figures.txt').resolve()}", "+gain_code=31", "+offset_code=14"]
+
+
+def test_logic_failures_fail_without_bench_or_on_a_crash(tmp_path, monkeypatch):
+    monkeypatch.setattr(model.logic, "BENCH", tmp_path / "logic_bench")
+    with pytest.raises(harness.SimulationError):
+        model.logic_failures(corner_in(tmp_path), 29, 16)
+    bench = tmp_path / "logic_bench"
+    bench.write_text('#!/bin/sh\necho "failures = 0"\necho "- x: Verilog \\$finish"\nexit 2\n')
+    bench.chmod(0o755)
+    with pytest.raises(harness.SimulationError):
+        model.logic_failures(corner_in(tmp_path), 29, 16)
