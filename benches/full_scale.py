@@ -68,6 +68,29 @@ def load_edge_miss(record, reading, detector, clock_period):
         raise measure.MeasureError(f"record lacks {missing}") from None
 
 
+# Over-range run: a step above full scale, one window that ends after the
+# 16th back-to-back count, which comes about 0.7 us after the step at 6 uA
+OVER_RANGE_WINDOW = (0.1e-6, 1.15e-6)
+
+
+def over_range_figures(corner, code, offset, current):
+    """OVR and the charge lost in one window above full scale."""
+    release = 50e-9
+    bench = harness.Stimulus(tstop=OVER_RANGE_WINDOW[1] + 0.1e-6, current=[(0.0, current)],
+                             reset=[(release, 0)], latches=list(OVER_RANGE_WINDOW))
+    nodes = harness.RECORD_NODES
+    deck = harness.channel_deck(corner, bench, code, nodes, harness.header_text(corner), offset=offset)
+    record = harness.run(corner, "over_range", deck, bench.tstop)
+    readings = harness.readings(record, 0.5 * corner.vdd)
+    if len(readings) != 2:
+        raise measure.MeasureError(f"over-range run: {len(readings)} latched readings, expected 2")
+    first, second = readings
+    cint = measure.integrator_capacitance(record["time"], record["va"], current,
+                                          *trim.ramp_window(release, 1.0 / corner.fclk, current))
+    harness.print_figure("over_range_ovr", second["ovr"])
+    harness.print_figure("over_range_error_pct", measure.conversion_error_pct(current, first, second, cint))
+
+
 def detector_figures(corner, code, offset, detectors):
     """Counts plus residual at +-full scale with each detector."""
     current = full_scale_current(corner.fclk)
@@ -95,11 +118,17 @@ def detector_figures(corner, code, offset, detectors):
 def main():
     corner = harness.Corner.from_environment()
     detectors = harness.detectors_from_environment(os.environ)
-    if detectors:
+    over_range = harness.over_range_from_environment(os.environ)
+    if detectors and over_range:
+        raise measure.MeasureError("detectors and over range are separate runs")
+    if detectors or over_range:
         code, offset = trim.recorded_codes(corner)
         harness.print_figure("trim_code", code)
         harness.print_figure("offset_code", offset)
-        detector_figures(corner, code, offset, detectors)
+        if detectors:
+            detector_figures(corner, code, offset, detectors)
+        else:
+            over_range_figures(corner, code, offset, over_range)
         return
     logic = logic_power()
     if corner.fclk == trim.RECORD_CLOCK:
@@ -130,6 +159,8 @@ def main():
     harness.print_figure("error_neg_pct", measure.conversion_error_pct(-current, first, second, cint))
     harness.print_figure("load_miss_neg_fc", load_edge_miss(record, second, harness.DETECTOR_FARADS, period) * 1e15)
     window_neg = (first["time"], second["time"])
+    # OVR of every window, start-up included
+    harness.print_figure("ovr_full_scale", max(reading["ovr"] for reading in readings))
 
     pairs = harness.power_pairs(record)
     power = 0.5 * (measure.average_power(record["time"], pairs, *window_pos)

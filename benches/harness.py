@@ -115,7 +115,7 @@ class Corner:
 # Bench conditions that reach the command through its environment. signoff
 # also writes them into the header as .param lines, which ngspice cannot
 # parse when they hold a list, so the header drops them.
-BENCH_PARAMETERS = ("drift_temps", "drift_vdds", "detectors")
+BENCH_PARAMETERS = ("drift_temps", "drift_vdds", "detectors", "over_range")
 
 
 def header_text(corner, temp=None, vdd=None):
@@ -149,6 +149,17 @@ def detectors_from_environment(environment):
     if not farads:
         raise MeasureError("detector list is empty")
     return farads
+
+
+def over_range_from_environment(environment):
+    """Input current of SIGNOFF_OVER_RANGE ('6u'), or None if unset."""
+    text = environment.get("SIGNOFF_OVER_RANGE")
+    if text is None:
+        return None
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)([nu])", text.strip())
+    if not match:
+        raise MeasureError(f"over-range current not understood: {text}")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
 
 
 def detector_name(farads):

@@ -42,7 +42,7 @@ The block diagram is shown below.
         +--[core: steering, Cinj]--top--[pulse driver]--VTAP--[trim string]--VSH, VSL
                 ^ steer                   ^ pulse          TRIM[5:0]     |
                 +------------------------ logic: synchronizer, sequencer, counter and latch
-                                               COUNT[23:0], LATCHED, LATCH, RST_N, RESET_A
+                                               COUNT[23:0], LATCHED, OVR, LATCH, RST_N, RESET_A
 
 The core (amplifier, offset trim, Cint, Cinj, reset switch and steering
 switches) is drawn. The trim string, pulse driver, comparators and bias are
@@ -113,8 +113,10 @@ the same at every corner.
      - closes the integrator reset and holds the sequencer idle while high
    * - LATCH
      - input
-     - CMOS, asynchronous
-     - a rising edge copies the counter into COUNT, no count lost
+     - CMOS, sampled by CLK
+     - a rising edge copies the counter into COUNT, no count lost; high and
+       low for at least two clocks, rising edges more than four clocks
+       apart (section 3.3)
    * - COUNT[23:0]
      - output
      - CMOS
@@ -123,6 +125,12 @@ the same at every corner.
      - output
      - CMOS
      - one-clock flag on the edge that loaded COUNT
+   * - OVR
+     - output
+     - CMOS
+     - over-range flag, loaded with COUNT: high when the window that this
+       load closes holds the 16th or a later count of one polarity started
+       back to back, so COUNT has lost charge (section 3.2); low under RST_N
 
 VTAP follows the gain code as VTAP = VSL + G (VSH - VSL)/64, so the pulse
 swing is 0.685 + 0.004 G volts.
@@ -186,6 +194,90 @@ three corners, and a row that names a single corner says so.
      - 1.98 V
      - 85 C
      - low
+
+3.1 Detector capacitance
+------------------------
+
+The gain and offset codes are trimmed with a 10 pF detector and serve every
+detector from 1 to 50 pF. After a charge edge the summing node settles with
+a time constant of about 1.1 Cs/gm, 14 ns at 50 pF, and the steering leaves
+it 15 ns after the charge edge, so part of each count stays on the
+injection capacitor and goes to VREF. At 50 pF this lowers the charge per
+count of both polarities by about 0.3% at tt, inside the 0.5% of the
+trimmed row (project row ``quantum_detectors`` at every corner, section 4).
+
+A reading at the load edge, 20 ns after the last charge edge, does not yet
+hold the part of that count still on the detector. A difference of two
+readings taken at the same current cancels it, since every load at full
+scale comes at the same sequence time; a single reading after a change of
+input current carries it. The quantity is given as the detector's charge at
+the load edge against its level one clock before the charge edge.
+
+.. generated detectors begin
+.. generated detectors end
+
+3.2 Input above full scale
+--------------------------
+
+The channel counts at most one count every four clocks, 5.0 uA at 100 MHz.
+Above that, VA runs to the amplifier's limit and the summing node rises
+until every count takes the excess into VREF, so charge is lost while COUNT
+still steps. OVR marks the windows where this happens. It is set when 16
+counts of one polarity have started back to back, each at the first clock
+the sequencer allows, and it is loaded with COUNT at the same edge, so it
+belongs to the window that holds the event, and a run that goes on across a
+load sets it in the next window too. Within full scale a run of back-to-back
+counts is at most about 6 counts long, and at 6 uA the 16th comes about
+0.7 us after the step. Bursts above 5.0 uA shorter than 16 counts are not
+flagged, and the charge they lose is not marked. The logic bench checks
+that OVR stays clear at +-4.8 uA, is set within 1 us at +-6 uA, and that the
+charge of every window is either counted or flagged, on the model at the
+nominal figures and at each corner's figures (rows ``logic_bench`` and
+``logic_bench_corners``). A transistor run at +6 uA shows OVR set and the
+full-scale runs show it clear (rows ``over_range_flag`` and
+``over_range_clear``, section 4).
+
+3.3 LATCH timing
+----------------
+
+LATCH is sampled on rising clock edges by two flip-flops and an edge
+detector. A request is served at sequence time 3 or at an idle edge,
+between three and five clocks after the first edge that sees LATCH high.
+The table below gives the least times for which no request is lost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Least value
+     - Note
+   * - LATCH high
+     - 2 clocks
+     - one rising edge must see it
+   * - LATCH low
+     - 2 clocks
+     - one rising edge must see it low
+   * - Rising edge to rising edge
+     - more than 4 clocks
+     - a second request waits for the first load
+
+The logic bench starts trains of LATCH pulses of these least times at every
+phase of the count sequence and while idle, and checks that each gives one
+LATCHED flag and a COUNT that pairs with the charge (row ``logic_bench``).
+It also prints, without judging them, shorter pulses and closer spacings:
+a pulse of half a clock is lost about 4 times in 10, and rising edges two
+or three clocks apart can merge into one LATCHED flag of two clocks that
+loads the same COUNT twice, or lose a request.
+
+3.4 Clock
+---------
+
+The channel is specified at 100 MHz. At 125 MHz the full-scale rows are
+stretch rows, and they count as met only with the logic closed at 8 ns:
+the flow bench times the routed logic at 8 ns at the slow and fast library
+corners with a 5% derate (project rows ``flow_setup_slack_8ns`` and
+``flow_hold_slack_8ns``, section 4).
 
 4. Electrical characteristics
 =============================
@@ -625,8 +717,9 @@ input charge of a window between two readings is
 RST_N clears the logic at any time, and the first count after its release
 starts from zero. RESET_A closes the integrator reset within two clocks,
 lets a running count finish and starts none while high. Over range, the
-channel counts at its limit of one count every four clocks, and it recovers
-with VA back inside the window once the input returns inside full scale. The counter
+channel counts at its limit of one count every four clocks, raises OVR
+(section 3.2), and recovers with VA back inside the window once the input
+returns inside full scale. The counter
 wraps through zero in both directions. The logic bench checks each of these
 cases on the model (row logic_bench).
 

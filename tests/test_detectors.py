@@ -1,6 +1,6 @@
 #------------------------------------------------------------------------------
 # test_detectors.py
-# Detector list of the detector-range runs
+# Detector and over-range conditions of the channel runs
 #------------------------------------------------------------------------------
 import pytest
 
@@ -26,3 +26,15 @@ def test_detector_list_garbled_fails(text):
 def test_detector_name():
     assert harness.detector_name(50e-12) == "50p"
     assert harness.detector_name(1e-12) == "1p"
+
+
+def test_over_range_current_in_amperes():
+    assert harness.over_range_from_environment({"SIGNOFF_OVER_RANGE": "6u"}) == pytest.approx(6e-6)
+    assert harness.over_range_from_environment({"SIGNOFF_OVER_RANGE": "5500n"}) == pytest.approx(5.5e-6)
+    assert harness.over_range_from_environment({}) is None
+
+
+@pytest.mark.parametrize("text", ["", "6", "6uA", "-6u", "6p", "six"])
+def test_over_range_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        harness.over_range_from_environment({"SIGNOFF_OVER_RANGE": text})
