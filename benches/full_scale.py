@@ -34,30 +34,29 @@ def full_scale_current(fclk):
     return FULL_SCALE_SHARE * fclk / COUNT_CLOCKS * measure.QUANTUM
 
 
-def stimulus(current):
-    release = 50e-9
-    return harness.Stimulus(
-        tstop=4.45e-6,
-        current=[(0.0, current), (2.2e-6, -current)],
-        reset=[(release, 0)],
-        latches=[0.1e-6, 2.1e-6, 2.35e-6, 4.35e-6],
-    ), release
-
-
-# Detector runs: one window a polarity of about 14 counts
+# Windows a polarity: 2 us for the rows at the 100 MHz clock, 1 us at any
+# other clock, 0.6 us (about 14 counts) in the detector runs
+WINDOW = 2e-6
+STRETCH_WINDOW = 1e-6
 DETECTOR_WINDOW = 0.6e-6
+RELEASE = 50e-9
 
 
-def detector_stimulus(current):
-    release = 50e-9
-    turn = 2 * release + DETECTOR_WINDOW + 0.1e-6
+def stimulus(current, window):
+    """+I, then -I from turn, with a latched reading at each end of a window
+    of each polarity."""
+    turn = 0.2e-6 + window
     return harness.Stimulus(
-        tstop=2 * turn,
+        tstop=turn + 0.25e-6 + window,
         current=[(0.0, current), (turn, -current)],
-        reset=[(release, 0)],
-        latches=[2 * release, 2 * release + DETECTOR_WINDOW,
-                 turn + 2 * release, turn + 2 * release + DETECTOR_WINDOW],
+        reset=[(RELEASE, 0)],
+        latches=[0.1e-6, 0.1e-6 + window, turn + 0.15e-6, turn + 0.15e-6 + window],
     ), turn
+
+
+def window_pairs(readings, turn, stop):
+    """First and last reading of the positive and of the negative window."""
+    return [measure.reading_pair(readings, 0.05e-6, turn), measure.reading_pair(readings, turn + 0.05e-6, stop)]
 
 
 def load_edge_miss(record, reading, detector, clock_period):
@@ -75,9 +74,8 @@ OVER_RANGE_WINDOW = (0.1e-6, 1.15e-6)
 
 def over_range_figures(corner, code, offset, current):
     """OVR and the charge lost in one window above full scale."""
-    release = 50e-9
     bench = harness.Stimulus(tstop=OVER_RANGE_WINDOW[1] + 0.1e-6, current=[(0.0, current)],
-                             reset=[(release, 0)], latches=list(OVER_RANGE_WINDOW))
+                             reset=[(RELEASE, 0)], latches=list(OVER_RANGE_WINDOW))
     nodes = harness.RECORD_NODES
     deck = harness.channel_deck(corner, bench, code, nodes, harness.header_text(corner), offset=offset)
     record = harness.run(corner, "over_range", deck, bench.tstop)
@@ -86,7 +84,7 @@ def over_range_figures(corner, code, offset, current):
         raise measure.MeasureError(f"over-range run: {len(readings)} latched readings, expected 2")
     first, second = readings
     cint = measure.integrator_capacitance(record["time"], record["va"], current,
-                                          *trim.ramp_window(release, 1.0 / corner.fclk, current))
+                                          *trim.ramp_window(RELEASE, 1.0 / corner.fclk, current))
     harness.print_figure("over_range_ovr", second["ovr"])
     harness.print_figure("over_range_error_pct", measure.conversion_error_pct(current, first, second, cint))
 
@@ -94,7 +92,7 @@ def over_range_figures(corner, code, offset, current):
 def detector_figures(corner, code, offset, detectors):
     """Counts plus residual at +-full scale with each detector."""
     current = full_scale_current(corner.fclk)
-    bench, turn = detector_stimulus(current)
+    bench, turn = stimulus(current, DETECTOR_WINDOW)
     period = 1.0 / corner.fclk
     header = harness.header_text(corner)
     errors = []
@@ -104,10 +102,9 @@ def detector_figures(corner, code, offset, detectors):
         deck = harness.channel_deck(corner, bench, code, nodes, header, offset=offset, detector=farads)
         record = harness.run(corner, f"detector_{name}", deck, bench.tstop)
         readings = harness.readings(record, 0.5 * corner.vdd)
-        start, stop = trim.ramp_window(50e-9, period, current)
+        start, stop = trim.ramp_window(RELEASE, period, current)
         cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
-        pairs = [measure.reading_pair(readings, 0.05e-6, turn), measure.reading_pair(readings, turn, bench.tstop)]
-        for sign, label, (first, second) in zip((1, -1), ("pos", "neg"), pairs):
+        for sign, label, (first, second) in zip((1, -1), ("pos", "neg"), window_pairs(readings, turn, bench.tstop)):
             errors.append(measure.conversion_error_pct(sign * current, first, second, cint))
             harness.print_figure(f"detector_{name}_error_{label}_pct", errors[-1])
             miss = load_edge_miss(record, second, farads, period)
@@ -139,32 +136,30 @@ def main():
     harness.print_figure("offset_code", offset)
 
     current = full_scale_current(corner.fclk)
-    bench, release = stimulus(current)
+    window = WINDOW if corner.fclk == trim.RECORD_CLOCK else STRETCH_WINDOW
+    bench, turn = stimulus(current, window)
     nodes = harness.RECORD_NODES + harness.power_nodes() + ["det"]
     header = harness.header_text(corner)
     record = harness.run(corner, "full_scale", harness.channel_deck(corner, bench, code, nodes, header, offset=offset),
                          bench.tstop)
     readings = harness.readings(record, 0.5 * corner.vdd)
 
-    start, stop = trim.ramp_window(release, 1.0 / corner.fclk, current)
+    period = 1.0 / corner.fclk
+    start, stop = trim.ramp_window(RELEASE, period, current)
     cint = measure.integrator_capacitance(record["time"], record["va"], current, start, stop)
     harness.print_figure("cint_pf", cint * 1e12)
 
-    period = 1.0 / corner.fclk
-    first, second = measure.reading_pair(readings, 0.05e-6, 2.2e-6)
-    harness.print_figure("error_pos_pct", measure.conversion_error_pct(current, first, second, cint))
-    harness.print_figure("load_miss_pos_fc", load_edge_miss(record, second, harness.DETECTOR_FARADS, period) * 1e15)
-    window_pos = (first["time"], second["time"])
-    first, second = measure.reading_pair(readings, 2.25e-6, 4.45e-6)
-    harness.print_figure("error_neg_pct", measure.conversion_error_pct(-current, first, second, cint))
-    harness.print_figure("load_miss_neg_fc", load_edge_miss(record, second, harness.DETECTOR_FARADS, period) * 1e15)
-    window_neg = (first["time"], second["time"])
+    windows = []
+    for sign, label, (first, second) in zip((1, -1), ("pos", "neg"), window_pairs(readings, turn, bench.tstop)):
+        harness.print_figure(f"error_{label}_pct", measure.conversion_error_pct(sign * current, first, second, cint))
+        miss = load_edge_miss(record, second, harness.DETECTOR_FARADS, period)
+        harness.print_figure(f"load_miss_{label}_fc", miss * 1e15)
+        windows.append((first["time"], second["time"]))
     # OVR of every window, start-up included
     harness.print_figure("ovr_full_scale", max(reading["ovr"] for reading in readings))
 
     pairs = harness.power_pairs(record)
-    power = 0.5 * (measure.average_power(record["time"], pairs, *window_pos)
-                   + measure.average_power(record["time"], pairs, *window_neg))
+    power = 0.5 * sum(measure.average_power(record["time"], pairs, *window) for window in windows)
     harness.print_figure("transistor_power_mw", power * 1e3)
     harness.print_figure("logic_power_mw", logic * 1e3)
     harness.print_figure("power_mw", (power + logic) * 1e3)
