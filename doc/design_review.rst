@@ -257,11 +257,9 @@ three codes above the centre (``doc/failures.rst`` 4.6).
 One reader who had no part in the design read the built channel's
 netlists, benches, logic and datasheet against the specification, and
 found three faults that no row sees (B1 to B3, over the detector range, the
-input range and the LATCH timing) and six lesser findings. The lesser
-findings that cost no simulation time are mended with the cut of CI time,
-and are listed below with the test or run that covers each. B1 to B3 and
-the other lesser findings belong to the operating range of the channel and
-are not covered yet.
+input range and the LATCH timing) and six lesser findings. Each is listed
+below with the test or run that covers it. L1 to L3 were mended with the
+cut of CI time, the others with the operating range of the channel.
 
 .. list-table::
    :header-rows: 1
@@ -299,3 +297,60 @@ are not covered yet.
        change of Q- at one gain code.
      - ``asymmetry_steps`` of the ``quantum`` bench at every corner;
        ``tests/test_measure.py`` (lever step).
+   * - B1
+     - The detector range of 1 to 50 pF was claimed but only the phase
+       margin rows ran it. At 50 pF the summing node is not settled when
+       the steering leaves it, so part of each count goes to VREF, and a
+       reading at the load edge misses the part still on the detector.
+     - Major
+     - Rows of the project's own at 1 and 50 pF with the codes trimmed
+       with 10 pF: the charge per count within 0.5% and counts plus
+       residual at +-4.8 uA within 2%, at every corner. Both are met
+       without a change of circuit or sequence: at 50 pF the charge per
+       count falls by about 0.3% at tt. The first run read -1.02% from
+       readings at different states of the node, a fault of the bench
+       (``doc/failures.rst`` 5.13). The datasheet gives the charge per
+       count and the load-edge miss at 1, 10 and 50 pF (section 3.1).
+     - Rows ``quantum_detectors`` and ``full_scale_detectors`` (quantum
+       and full_scale benches with ``detectors = "1p 50p"``, every corner);
+       ``tests/test_measure.py`` (settled readings, load-edge miss).
+   * - B2
+     - Above 5.0 uA charge was lost with no flag.
+     - Major
+     - ``channel_logic`` raises OVR after 16 back-to-back counts of one
+       polarity, loaded with COUNT and restarted at each load; the d_cosim
+       wrapper, the channel, the model and the datasheet carry it.
+     - Row ``logic_bench`` (OVR clear at +-4.8 uA, set within 1 us at +-6 uA,
+       charge counted or flagged, nominal figures); row
+       ``logic_bench_corners`` (the same bench at each corner's model
+       figures, model bench); rows ``over_range_flag`` (transistors at
+       +6 uA, tt) and ``over_range_clear`` (full-scale runs, every corner);
+       ``logic_reset`` (OVR known after reset).
+   * - B3
+     - A short LATCH pulse was lost and close pulses merged, while the
+       datasheet called LATCH asynchronous.
+     - Minor
+     - The datasheet states LATCH's least high and low times (two clocks)
+       and spacing (more than four clocks between rising edges), and what
+       shorter pulses do (section 3.3). The logic is unchanged.
+     - Row ``logic_bench``: trains of the least times at every phase and
+       while idle, never lost; shorter cases printed, not judged, in the
+       bench's log.
+   * - L4
+     - The phase margin was judged only with VA near VREF.
+     - Minor
+     - ``benches/loop_gain.sp`` sets VA through a DC source in series with
+       its 1 Gohm operating-point path and prints the level it reaches.
+     - Row ``phase_margin_output_range`` (VA = 0.70, 0.90 and 1.09 V, 1, 10
+       and 50 pF, every corner); ``make crossings`` (``doc/crossings.rst``
+       3.8); ``tests/test_loop_probe.py`` (level source).
+   * - L5
+     - The 125 MHz stretch rows read met while the flow timed the logic at
+       10 ns only.
+     - Minor
+     - The flow bench times the same routed logic at 8 ns at the slow and
+       fast corners with the 5% derate. The counter step is written as
+       toggles under a prefix AND, since the adder missed 8 ns at the slow
+       corner.
+     - Rows ``flow_setup_slack_8ns`` and ``flow_hold_slack_8ns``.
+
