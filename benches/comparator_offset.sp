@@ -18,13 +18,17 @@ Rtop top_source top 1k
 
 * Threshold of the comparator under test, in place of VTHP: 25 mV above
 * the parked VA, then a sweep of 0.5 mV a clock down to 25 mV below it, or
-* steps of 5 mV overdrive either side of the trip point
+* steps of 5 mV and then 1 mV overdrive either side of the trip point
 Vthreshold threshold_source threshold_step pwl(0 {centre+25m} 100n {centre+25m} 1100n {centre+25m-50m*sweep})
 Vstep threshold_step 0 pwl(0 0 100n 0
 + 100.2n {(1-sweep)*(-30m-offset)} 110n {(1-sweep)*(-30m-offset)}
 + 110.2n {(1-sweep)*(-20m-offset)} 120n {(1-sweep)*(-20m-offset)}
 + 120.2n {(1-sweep)*(-30m-offset)} 130n {(1-sweep)*(-30m-offset)}
-+ 130.2n {(1-sweep)*(-20m-offset)})
++ 130.2n {(1-sweep)*(-20m-offset)} 140n {(1-sweep)*(-20m-offset)}
++ 140.2n {(1-sweep)*(-26m-offset)} 150n {(1-sweep)*(-26m-offset)}
++ 150.2n {(1-sweep)*(-24m-offset)} 160n {(1-sweep)*(-24m-offset)}
++ 160.2n {(1-sweep)*(-26m-offset)} 170n {(1-sweep)*(-26m-offset)}
++ 170.2n {(1-sweep)*(-24m-offset)})
 Rthreshold threshold_source threshold {level_ohms}
 
 * Offset trim code 16, static pins through 1 kohm

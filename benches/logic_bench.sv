@@ -71,7 +71,8 @@ module logic_bench;
         figures.vthn         = 0.81;
         figures.offset_high  = 0.0;
         figures.offset_low   = 0.0;
-        figures.decision_ns  = 1.0;
+        figures.decision_high_ns = 1.0;
+        figures.decision_low_ns  = 1.0;
     endtask
 
     function automatic real quantum();

@@ -20,7 +20,7 @@ import trim
 MODEL_BINARY = Path("build/model/model_bench")
 
 # Block decks, each run through the corner's header and netlist
-BLOCK_DECKS = ("steering", "ota", "comparator", "reset_switch", "taps")
+BLOCK_DECKS = ("steering", "ota", "comparator", "comparator_low", "reset_switch", "taps")
 
 # Tester's trim: two known currents, one counting window
 TRIM_CURRENT = 2.4e-6
@@ -32,11 +32,12 @@ LINEARITY_CURRENTS = (2e-9, 5e-9, 20e-9, 100e-9, 500e-9, 1.2e-6, 2.4e-6, 4.8e-6)
 LINEARITY_COUNTS = 400
 LINEARITY_LEAST_WINDOW = 20e-6
 
-# Agreement window of the model, counts and residual as on transistors.
-# The transistor run reads one count a polarity, about 0.03% of scatter
-# against the 1% limit.
+# Agreement window of the model, counts and residual as on transistors,
+# at the trim current and at full scale. Each transistor run reads one
+# count a polarity, about 0.03% of scatter against the 1% limit.
 AGREEMENT_WINDOW = 20e-6
 AGREEMENT_READINGS = 2
+FULL_SCALE = 4.8e-6
 
 # Population of model dies: spreads of the figures that mismatch moves
 POPULATION = 100
@@ -103,13 +104,25 @@ def tap_levels(log):
     return [levels[code] for code in range(measure.TRIM_CODES)]
 
 
+def comparator_figures(logs):
+    """Offset and decision time of each comparator from its own deck: the
+    high one trips with VA above VTHP, the low one with VA below VTHN."""
+    high = printed(logs["comparator"], ("offset_mv", "decision_ns"), "comparator")
+    low = printed(logs["comparator_low"], ("offset_mv", "decision_ns"), "comparator_low")
+    return {
+        "offset_high": high["offset_mv"] * 1e-3,
+        "offset_low": low["offset_mv"] * 1e-3,
+        "decision_high_ns": high["decision_ns"],
+        "decision_low_ns": low["decision_ns"],
+    }
+
+
 def block_figures(logs):
     """Model figures from the block runs, in SI units."""
     steering = printed(logs["steering"], (
         "cint_pf", "cb_ff", "vsum_offset_mv", "injection_fc", "extra_charge_fc", "q_plus_fc",
         "polarity_term_fc", "vsum_step_mv", "ramp_offset_mv", "ramp_va_mv"), "steering")
     ota = printed(logs["ota"], ("gain_090_db", "output_low_v", "output_high_v", "leak_pa"), "ota")
-    comparator = printed(logs["comparator"], ("offset_mv", "decision_ns"), "comparator")
     reset = printed(logs["reset_switch"], ("resistance_kohm",), "reset_switch")
     low = printed(logs["taps"], ("top_low_v",), "taps")["top_low_v"]
     high = tap_levels(logs["taps"])
@@ -139,9 +152,7 @@ def block_figures(logs):
         "vref": harness.LEVELS["VREF"],
         "vthp": harness.LEVELS["VTHP"],
         "vthn": harness.LEVELS["VTHN"],
-        "offset_high": comparator["offset_mv"] * 1e-3,
-        "offset_low": comparator["offset_mv"] * 1e-3,
-        "decision_ns": comparator["decision_ns"],
+        **comparator_figures(logs),
         "vtap": high,
     }
 
@@ -245,6 +256,15 @@ def linearity(corner, figures, gain, offset):
     return measure.worse(error_pct)
 
 
+def agreement_pct(model_pos, model_neg, transistor_pos, transistor_neg):
+    """Model charge per count against transistors, worse polarity, in percent."""
+    charges = (model_pos, model_neg, transistor_pos, transistor_neg)
+    if not all(np.isfinite(charge) and charge > 0 for charge in charges):
+        raise measure.MeasureError(f"agreement: charges per count {charges} must be positive")
+    return measure.worse([100.0 * (model_pos - transistor_pos) / transistor_pos,
+                          100.0 * (model_neg - transistor_neg) / transistor_neg])
+
+
 def gain_code_quanta(corner, figures, offset):
     """Model charge per count at every gain code, for the datasheet."""
     windows = []
@@ -277,6 +297,8 @@ def main():
         gain, offset, q_pos, q_neg, zero_counts = tester_trim(corner.workdir / "trim", figures)
         transistors = pool.submit(trim.measure_quanta, corner, "agreement", gain, offset, header,
                                   readings=AGREEMENT_READINGS)
+        full_scale = pool.submit(trim.measure_quanta, corner, "agreement_full_scale", gain, offset,
+                                 header, current=FULL_SCALE, readings=AGREEMENT_READINGS)
         harness.print_figure("trim_code", gain)
         harness.print_figure("offset_code", offset)
         harness.print_figure("trimmed_error_pct",
@@ -290,20 +312,23 @@ def main():
         harness.print_figure("population_worst_pct", measure.worse(errors))
         harness.print_figure("population_rejects", rejects)
 
-        windows = [(gain, offset, TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW),
-                   (gain, offset, -TRIM_CURRENT, SETTLE, AGREEMENT_WINDOW)]
-        positive, negative = run_model(corner.workdir / "agreement_model", figures, windows)
-        model_pos = measure.quantum(TRIM_CURRENT, *positive, figures["cint"])
-        model_neg = measure.quantum(-TRIM_CURRENT, *negative, figures["cint"])
-        run = transistors.result()
+        windows = [(gain, offset, current, SETTLE, AGREEMENT_WINDOW)
+                   for current in (TRIM_CURRENT, -TRIM_CURRENT, FULL_SCALE, -FULL_SCALE)]
+        readings = run_model(corner.workdir / "agreement_model", figures, windows)
+        model = [measure.quantum(current, *reading, figures["cint"])
+                 for (_, _, current, _, _), reading in zip(windows, readings)]
+        runs = (transistors.result(), full_scale.result())
 
-    harness.print_figure("q_pos_fc", model_pos * 1e15, 6)
-    harness.print_figure("q_neg_fc", model_neg * 1e15, 6)
-    harness.print_figure("transistor_q_pos_fc", run.q_pos * 1e15, 6)
-    harness.print_figure("transistor_q_neg_fc", run.q_neg * 1e15, 6)
-    harness.print_figure("agreement_pct", measure.worse([
-        100.0 * (model_pos - run.q_pos) / run.q_pos,
-        100.0 * (model_neg - run.q_neg) / run.q_neg]))
+    parts = []
+    for (model_pos, model_neg), run, prefix in zip((model[:2], model[2:]), runs, ("", "full_scale_")):
+        harness.print_figure(f"{prefix}q_pos_fc", model_pos * 1e15, 6)
+        harness.print_figure(f"{prefix}q_neg_fc", model_neg * 1e15, 6)
+        harness.print_figure(f"transistor_{prefix}q_pos_fc", run.q_pos * 1e15, 6)
+        harness.print_figure(f"transistor_{prefix}q_neg_fc", run.q_neg * 1e15, 6)
+        parts.append(agreement_pct(model_pos, model_neg, run.q_pos, run.q_neg))
+    harness.print_figure("agreement_trim_pct", parts[0])
+    harness.print_figure("agreement_full_scale_pct", parts[1])
+    harness.print_figure("agreement_pct", measure.worse(parts))
 
 
 if __name__ == "__main__":

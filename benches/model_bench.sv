@@ -72,13 +72,14 @@ module model_bench;
                 "vthn":         figures.vthn = value;
                 "offset_high":  figures.offset_high = value;
                 "offset_low":   figures.offset_low = value;
-                "decision_ns":  figures.decision_ns = value;
+                "decision_high_ns": figures.decision_high_ns = value;
+                "decision_low_ns":  figures.decision_low_ns = value;
                 default: $fatal(1, "unknown figure %s in %s", name, path);
             endcase
             seen += 1;
         end
         $fclose(file);
-        if (seen != 64 + 21) $fatal(1, "%0d figures in %s, expected %0d", seen, path, 64 + 21);
+        if (seen != 64 + 22) $fatal(1, "%0d figures in %s, expected %0d", seen, path, 64 + 22);
     endtask
 
     // One latched reading: the count and VA at the clock edge that loaded it

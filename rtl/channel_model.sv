@@ -36,7 +36,8 @@ package channel_model_figures;
         real vthn;               // V
         real offset_high;        // V, VA above VTHP by this much to trip
         real offset_low;         // V, VA below VTHN by this much to trip
-        real decision_ns;        // ns, strobe to output
+        real decision_high_ns;   // ns, strobe to hi
+        real decision_low_ns;    // ns, strobe to lo
     } figures_t;
 
 endpackage
@@ -165,8 +166,8 @@ module channel_model
         advance();
         hi_decision = va > figures.vthp + figures.offset_high;
         lo_decision = va < figures.vthn - figures.offset_low;
-        hi <= #(figures.decision_ns) hi_decision;
-        lo <= #(figures.decision_ns) lo_decision;
+        hi <= #(figures.decision_high_ns) hi_decision;
+        lo <= #(figures.decision_low_ns) lo_decision;
     end
 
     always @(negedge clk) advance();

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+import harness
 import measure
 import model
 from measure import MeasureError
@@ -104,6 +105,39 @@ def test_tap_levels_need_every_code():
     assert levels[63] == pytest.approx(1.252)
 
 
+def test_comparator_figures_come_from_each_deck():
+    logs = {"comparator": (CASES / "block_log_comparator.txt").read_text(),
+            "comparator_low": (CASES / "block_log_comparator_low.txt").read_text()}
+    figures = model.comparator_figures(logs)
+    assert figures["offset_high"] == pytest.approx(-1.03805e-3)
+    assert figures["offset_low"] == pytest.approx(0.5777e-3)
+    assert figures["decision_high_ns"] == pytest.approx(0.725)
+    assert figures["decision_low_ns"] == pytest.approx(1.0331)
+
+
+def test_comparator_figures_need_the_low_decision():
+    logs = {"comparator": (CASES / "block_log_comparator.txt").read_text(),
+            "comparator_low": (CASES / "block_log_comparator_low_no_decision.txt").read_text()}
+    with pytest.raises(MeasureError):
+        model.comparator_figures(logs)
+
+
+# Model against transistors
+def test_agreement_takes_the_worse_polarity_in_both_orders():
+    assert model.agreement_pct(201e-15, 197e-15, 200e-15, 200e-15) == pytest.approx(-1.5)
+    assert model.agreement_pct(197e-15, 201e-15, 200e-15, 200e-15) == pytest.approx(-1.5)
+    assert model.agreement_pct(202e-15, 199e-15, 200e-15, 200e-15) == pytest.approx(1.0)
+    # Relative to the transistors: swapping the two sides changes the figure
+    assert model.agreement_pct(200e-15, 200e-15, 201e-15, 197e-15) == pytest.approx(300 / 197)
+
+
+def test_agreement_rejects_missing_and_garbled_charges():
+    for charges in ((201e-15, 197e-15, 0.0, 200e-15), (201e-15, -197e-15, 200e-15, 200e-15),
+                    (float("nan"), 197e-15, 200e-15, 200e-15)):
+        with pytest.raises(MeasureError):
+            model.agreement_pct(*charges)
+
+
 def test_flat_probes_follow_the_extracted_names():
     body = "meas tran a when v(xcore.xsteer.ref_ngate)=0.9\nlet b = v(xcore.bot)\n"
     flat = model.flat_probes(body, "X96 bot xsteer_ref_ngate VREF VSS nfet")
@@ -119,7 +153,7 @@ NOMINAL = {
     "r_reset": 3e3, "i_leak": 0.0, "vsum_centre": 0.0, "vsum_step": 0.22e-3, "r_sum": 270.0,
     "cinj": 250e-15, "vql": 0.30, "c_bottom": 330e-15, "q_steer": 0.0, "fall_deficit": 0.0,
     "vref": 0.90, "vthp": 0.99, "vthn": 0.81, "offset_high": 0.0, "offset_low": 0.0,
-    "decision_ns": 1.0, "vtap": [0.985 + code * 0.004 for code in range(64)],
+    "decision_high_ns": 1.0, "decision_low_ns": 1.0, "vtap": [0.985 + code * 0.004 for code in range(64)],
 }
 
 
@@ -138,6 +172,13 @@ def test_model_quantum_follows_its_equations(tmp_path):
     expected = 250e-15 * 0.801 + 330e-15 * 270.0 * 2.4e-6
     assert q_pos == pytest.approx(expected, rel=2e-4)
     assert q_neg == pytest.approx(expected, rel=2e-4)
+
+
+def test_model_refuses_a_figure_of_the_old_names(tmp_path):
+    figures = {name: value for name, value in NOMINAL.items() if name != "decision_low_ns"}
+    figures["decision_ns"] = figures.pop("decision_high_ns")
+    with pytest.raises(harness.SimulationError):
+        model_quanta(tmp_path, figures)
 
 
 def test_model_offset_code_and_deficit_move_one_polarity(tmp_path):
