@@ -88,7 +88,7 @@ set half = $&half_level
 meas tran parked find v(va) at=99n
 alterparam centre = $&parked
 
-* Sweep VTHN up across VA, trip at the first low decision, and stop there
+* Sweep VTHN up across VA, trip where lo first rises, and stop there
 reset
 stop when time > 100n when v(lo) > $half
 tran 0.1n 1100n

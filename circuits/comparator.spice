@@ -7,22 +7,22 @@
 
 .subckt comparator INP INN CLK OUT VDD VSS
 
-* Input pair: WL 3 um2 for 3.1 mV sigma, works at 0.81 V and ss, 0 C
-XM1 drain_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM2 drain_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Input pair: WL 6 um2 for 2.1 mV sigma, works at 0.81 V and ss, 0 C
+XM1 drain_p INP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.75 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM2 drain_n INN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.75 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * Kickback dummies, half the pair
 * Release channel charge into INP and INN as CLK rises, cancelling about
 * 60% of the charge the pair draws when its channels form.
-XM26 CLK INP CLK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.75 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM27 CLK INN CLK VSS sky130_fd_pr__nfet_01v8 w=2 l=0.75 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM26 CLK INP CLK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM27 CLK INN CLK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.75 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Tail switch
 XM7 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* Cross-coupled NMOS, l=0.5 for matching
-XM3 set_n reset_n drain_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XM4 reset_n set_n drain_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Cross-coupled NMOS, 2/0.5: a sixth of their 6.1 mV sigma reaches the input
+XM3 set_n reset_n drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM4 reset_n set_n drain_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Cross-coupled PMOS
 XM5 set_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
