@@ -80,7 +80,8 @@ module logic_bench;
         figures.vthn         = 0.81;
         figures.offset_high  = 0.0;
         figures.offset_low   = 0.0;
-        figures.decision_ns  = 1.0;
+        figures.decision_high_ns = 1.0;
+        figures.decision_low_ns  = 1.0;
     endfunction
 
     function automatic real quantum();
@@ -90,7 +91,7 @@ module logic_bench;
     //--------------------------------------------------------------------------
     // Block figures of a corner
     //--------------------------------------------------------------------------
-    localparam int FIGURE_NAMES = 21;
+    localparam int FIGURE_NAMES = 22;
     localparam int TAP_CODES    = 64;
 
     // A number as Python writes it: sign, digits, point, exponent
@@ -204,7 +205,8 @@ module logic_bench;
                 "vthn":         figures.vthn = value;
                 "offset_high":  figures.offset_high = value;
                 "offset_low":   figures.offset_low = value;
-                "decision_ns":  figures.decision_ns = value;
+                "decision_high_ns": figures.decision_high_ns = value;
+                "decision_low_ns":  figures.decision_low_ns = value;
                 default: begin
                     $fclose(file);
                     return $sformatf("unknown figure %s on line %0d of %s", name, line_number, path);
