@@ -36,6 +36,8 @@ SOURCES = {
     "steering":     "extracted core",
     "reset_switch": "extracted core",
     "comparator":   "schematic block",
+    "comparator_low": "schematic block",
+    "comparator_low_offset": "schematic block",
     "pulse_driver": "schematic block",
     "trim_string":  "schematic block",
     "model":        "model, from block runs on the extracted core",
