@@ -117,16 +117,28 @@ from schematic runs in plain ngspice unless a note says otherwise.
    comparator, which met its 5 mV budget with every draw until the one
    below.
 
-3.5 Two comparator samples at +12.0 and -14.4 mV (open)
+3.5 Two comparator samples at +12.0 and -14.4 mV
    Once the offset trim lost five pre-injection units, the CI run of commit
    798b307 drew ten new samples and the comparator bench read an offset
    sigma of 6.63 mV, with two samples at +12.0 and -14.4 mV and the other
-   eight within +-4.1 mV. Two samples beyond three times the 3.55 mV of
-   thirty samples are unlikely, so the bench's trip search may have missed
-   on those two draws. Fix: not made; both samples wait to be examined, and
-   the row stands in the pending list. The same draw moved the amplifier's
-   offset sigma to 0.704 mV against its 0.7 mV budget (0.548 mV on the
-   previous draw).
+   eight within +-4.1 mV. The same draw moved the amplifier's offset sigma
+   to 0.704 mV against its 0.7 mV budget (0.548 mV on the previous draw).
+   Cause: real offsets of the sized devices, not the bench. The sweep trips
+   cleanly in both samples. Their draws put the input pair at +9.94 and
+   -8.40 mV and the cross-coupled NMOS at +18.7 and -18.9 mV, each pair of
+   the same sign; setting those draws to zero in the same decks left -1.0
+   and -1.5 mV, the nominal offset, and every other device moved the offset
+   by 0.5 mV or less (``signoff sim`` of ``comparator_offset`` at tt with its
+   ten samples, on commit ec310a8, delvto read from each sample's deck).
+   The pair reaches the input at about 1.0 and the latch NMOS at about 0.2,
+   a true sigma of about 4.0 mV, so ten samples would often pass 5 mV. Fix:
+   input pair and its dummies from W/L = 4/0.75 to 8/0.75, cross-coupled
+   NMOS from 1/0.5 to 2/0.5, with the device count kept so the samples
+   draw alike. The same ten samples then read 3.99 mV (samples 8 and 10 at
+   -10.1 and +5.7 mV), and the low comparator 2.19 mV. Cost: kickback into
+   VA from 3.8 to 7.9 fC a strobe at tt, and the nominal offset from -1.0
+   to -2.8 mV. The trim search moved the offset codes down by one or two,
+   and the trim record was written again.
 
 4. Injection path
 =================

@@ -23,7 +23,7 @@ extraction.
       +--[core: steering, Cinj]--top--[pulse driver]--VTAP--[trim string]--VSH, VSL
               ^ steer                   ^ pulse          TRIM[5:0]     |
               +------------------------ logic: synchronizer, sequencer, counter and latch
-                                             COUNT[23:0], LATCHED, LATCH, RST_N, RESET_A
+                                             COUNT[23:0], LATCHED, OVR, LATCH, RST_N, RESET_A
 ```
 
 ## 1. Results
