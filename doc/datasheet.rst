@@ -44,6 +44,11 @@ The block diagram is shown below.
                 +------------------------ logic: synchronizer, sequencer, counter and latch
                                                COUNT[23:0], LATCHED, OVR, LATCH, RST_N, RESET_A
 
+The two comparators are the same cell. The high one compares VA with VTHP
+and the low one VTHN with VA, so their input pairs work at 0.99 and 0.81 V;
+each is characterised on its own bench, and the model takes each one's
+offset and decision time.
+
 The core (amplifier, offset trim, Cint, Cinj, reset switch and steering
 switches) is drawn. The trim string, pulse driver, comparators and bias are
 schematics. The logic is synthesisable SystemVerilog

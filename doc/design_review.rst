@@ -353,4 +353,26 @@ cut of CI time, the others with the operating range of the channel.
        toggles under a prefix AND, since the adder missed 8 ns at the slow
        corner.
      - Rows ``flow_setup_slack_8ns`` and ``flow_hold_slack_8ns``.
+   * - L6
+     - The low comparator, whose input pair sees VTHN and VA at 0.81 V, was
+       not characterised, and the model copied the high comparator's
+       figures for it.
+     - Minor
+     - The low comparator has its own decks (offset, decision at 5 and
+       1 mV, kickback, and offset over ten samples), and the model takes
+       the offset and decision time of each comparator from its own deck.
+       Examining the two outlying offset samples of the high comparator
+       led to a larger input pair and latch (``doc/failures.rst`` 3.5).
+     - Rows ``comparator_low_decision``, ``comparator_low_offset`` and the
+       stretch rows at 1 mV; the model bench's block runs;
+       ``tests/test_model.py`` (comparator figures).
+   * - L7
+     - ``model_agreement`` compared the model with transistors at the trim
+       current only.
+     - Minor
+     - The model bench also compares at +-4.8 uA, with a transistor run as
+       short as the one at the trim current, and prints the worse of the
+       two as ``agreement_pct``.
+     - Row ``model_agreement`` (figures ``agreement_trim_pct`` and
+       ``agreement_full_scale_pct`` beside it); ``tests/test_model.py``.
 
