@@ -764,7 +764,9 @@ module logic_bench;
             set_current(currents[index]);
             #(300.0);
             take_reading(previous);
-            for (int offset = 0; offset < 8; offset++) begin
+            // Counts at a corner's figures skip a clock now and then, so
+            // trains go on, up to 16, until phases 0 to 3 have been met.
+            for (int offset = 0; offset < 8 || (kept && seen[4:1] != 4'b1111 && offset < 16); offset++) begin
                 wait_charge_edge({"charge edges at ", microamps(currents[index])});
                 repeat (offset) @(posedge clk);
                 @(negedge clk);
@@ -1102,8 +1104,11 @@ module logic_bench;
             fall_cycle = cycle;
             charges_held = charge_total;
 
-            // The last case drives VA below the window while held
-            if (index == 6) set_current(40e-6);
+            // The last case drives VA below the window while held: the
+            // current through the reset switch takes VA twice the window's
+            // lower half below VREF, whatever the corner's switch.
+            if (index == 6)
+                set_current(2.0 * (figures.vref - figures.vthn + (figures.offset_low < 0.0 ? -figures.offset_low : figures.offset_low)) / figures.r_reset);
             held = 1'b1;
             lo_seen = 1'b0;
             repeat (holds[index]) begin

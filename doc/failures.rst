@@ -791,3 +791,19 @@ signoff/core.toml --only drc,lvs``.
    (0.277 mW in the sequential group), which the plan underrated. The logic
    still misses its budget, and the channel meets the 2.2 mW row with
    1.597 mW (CI run of commit 1bc2b30).
+
+8.2 Logic bench short of its own cases at two corners' figures
+   The first CI run with the logic bench at each corner's model figures
+   (commit 9ca7452) failed one check at ss_cold and one at ff_hot; the
+   logic itself lost no request and no charge. At ss_cold the trains of
+   LATCH pulses three clocks high and one low never met phase 3 of a count,
+   because the counts at full scale skip a clock now and then and the eight
+   fixed offsets after a charge edge then missed one phase. At ff_hot the
+   case that holds the sequencer with lo asserted drove 40 uA through the
+   closed reset switch, whose lower resistance there left VA inside the
+   window. Fix: the trains go on, up to 16 offsets, until phases 0 to 3 have
+   been met, and the held case sets its current from the corner's reset
+   resistance and window, to take VA twice the window's lower half below
+   VREF. The bench then passed at the nominal figures and at the tt,
+   ss_cold and ff_hot figures of that run.
+
