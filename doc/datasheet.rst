@@ -207,18 +207,110 @@ The gain and offset codes are trimmed with a 10 pF detector and serve every
 detector from 1 to 50 pF. After a charge edge the summing node settles with
 a time constant of about 1.1 Cs/gm, 14 ns at 50 pF, and the steering leaves
 it 15 ns after the charge edge, so part of each count stays on the
-injection capacitor and goes to VREF. At 50 pF this lowers the charge per
-count of both polarities by about 0.3% at tt, inside the 0.5% of the
-trimmed row (project row ``quantum_detectors`` at every corner, section 4).
+injection capacitor and goes to VREF. In the run named below, the charge
+per count at 1 and 50 pF stays within 0.25% of its figure with 10 pF at
+every corner, about 0.1% lower at 50 pF, and inside the 0.5% of the trimmed
+row (project row ``quantum_detectors``, section 4).
 
 A reading at the load edge, 20 ns after the last charge edge, does not yet
 hold the part of that count still on the detector. A difference of two
 readings taken at the same current cancels it, since every load at full
 scale comes at the same sequence time; a single reading after a change of
-input current carries it. The quantity is given as the detector's charge at
-the load edge against its level one clock before the charge edge.
+input current carries it: 43 to 45 fC at +4.8 uA and 28 to 37 fC at
+-4.8 uA with 50 pF, against 3 to 7 fC with 10 pF. The table gives it as the
+detector's charge at the load edge against its level one clock before the
+charge edge.
 
 .. generated detectors begin
+.. Written by scripts/results_tables.py from the run named below.
+
+The table below gives, for each detector, the charge per count at 2.4 uA and 27 C, 1.8 V with the codes trimmed with 10 pF, the full-scale error at +-4.8 uA at the corner's own supply and temperature, and the charge that a reading at the load edge misses, from the quantum and full_scale benches of the CI run of commit 3859826 (whole channel, extracted core). The 10 pF rows come from the windows of 2 us, the others from windows of 0.6 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 10 14 14 16 16
+
+   * - Corner
+     - Detector (pF)
+     - Q+ (fC)
+     - Q- (fC)
+     - Full scale + (%)
+     - Full scale - (%)
+     - Load-edge miss + (fC)
+     - Load-edge miss - (fC)
+   * - tt
+     - 1
+     - 200.13
+     - 199.64
+     - -0.113
+     - +0.040
+     - 0.0
+     - 0.0
+   * - tt
+     - 10
+     - 199.65
+     - 199.62
+     - +0.057
+     - +0.039
+     - 4.9
+     - 4.2
+   * - tt
+     - 50
+     - 199.45
+     - 199.49
+     - +0.316
+     - +0.085
+     - 43.1
+     - 27.9
+   * - ss_cold
+     - 1
+     - 200.45
+     - 200.09
+     - -0.300
+     - -0.156
+     - 0.0
+     - 0.0
+   * - ss_cold
+     - 10
+     - 200.08
+     - 199.97
+     - -0.146
+     - -0.073
+     - 6.4
+     - 3.3
+   * - ss_cold
+     - 50
+     - 199.92
+     - 199.84
+     - +0.037
+     - -0.034
+     - 44.7
+     - 36.6
+   * - ff_hot
+     - 1
+     - 200.62
+     - 200.19
+     - -0.605
+     - -0.319
+     - 0.0
+     - 0.0
+   * - ff_hot
+     - 10
+     - 200.26
+     - 200.29
+     - -0.365
+     - -0.410
+     - 3.6
+     - 6.1
+   * - ff_hot
+     - 50
+     - 200.06
+     - 200.17
+     - -0.019
+     - -0.380
+     - 43.1
+     - 29.7
+
 .. generated detectors end
 
 3.2 Input above full scale
@@ -302,7 +394,7 @@ about 3.6 pA of its own (``doc/failures.rst`` 5.9).
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 1162e16 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 3859826 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -317,14 +409,14 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - Status
    * - counts plus residual against input charge, +1.2 uA, typical
      - at least -2, at most 2
-     - 0.2487
+     - 0.2443
      - %
      - tt
      - channel, extracted core
      - met
    * - counts plus residual against input charge, -1.2 uA, typical
      - at least -2, at most 2
-     - 0.2576
+     - 0.2778
      - %
      - tt
      - channel, extracted core
@@ -338,63 +430,63 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - counts over 2 us plus residual against input charge, +4.8 uA
      - at least -2, at most 2
-     - -0.3897
+     - -0.3653
      - %
      - ff_hot
      - channel, extracted core
      - met
    * - counts over 2 us plus residual against input charge, -4.8 uA
      - at least -2, at most 2
-     - -0.3939
+     - -0.4099
      - %
      - ff_hot
      - channel, extracted core
      - met
    * - full-scale error, +96% of the maximum rate, 125 MHz clock
      - at least -2, at most 2
-     - -0.376
+     - -0.3589
      - %
      - ff_hot fclk=125000000.0
      - channel, extracted core
      - met, stretch
    * - full-scale error, -96% of the maximum rate, 125 MHz clock
      - at least -2, at most 2
-     - -0.3873
+     - -0.395
      - %
      - ff_hot fclk=125000000.0
      - channel, extracted core
      - met, stretch
    * - channel power at full scale, bias and pulse levels included
      - at most 2.2
-     - 1.597
+     - 1.7
      - mW
      - tt
      - channel, extracted core
      - met
    * - charge per count against 200 fC, trimmed at 27 C and 1.8 V
      - at least -0.5, at most 0.5
-     - -0.1864
+     - -0.1878
      - %
      - tt temp=27 vdd=1.8
      - channel, extracted core
      - met
    * - charge per count against 200 fC over supply and temperature, no retrim, worst pairing
      - at least -1.5, at most 1.5
-     - -0.2735
+     - -0.286
      - %
      - tt drift_temps=0 85 drift_vdds=1.62 1.98
      - channel, extracted core
      - met
    * - trimmed charge per count against 200 fC, mismatch samples
      - at least -0.5, at most 0.5
-     - -0.2395
+     - -0.2201
      - %
-     - tt temp=27 vdd=1.8 sample 10
+     - tt temp=27 vdd=1.8 sample 2
      - channel, extracted core
      - met
    * - untrimmed charge per count, standard deviation over mismatch samples
      - no limit
-     - 0.059428
+     - 0.055174
      - %
      - tt temp=27 vdd=1.8, sigma of 10 samples
      - channel, extracted core
@@ -415,21 +507,21 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - integrator loop phase margin, detector 1 to 50 pF
      - at least 55
-     - 59.094
+     - 59.536
      - deg
      - ss_cold cdet=1p
      - extracted core
      - met
    * - model output against a fitted line with offset, 2 nA to 4.8 uA, both polarities
      - at most 1
-     - 0.2412
+     - 0.243
      - %
      - ss_cold
      - model, from block runs on the extracted core
      - met
    * - model against transistors, charge per count
      - at least -1, at most 1
-     - 0.1836
+     - 0.2539
      - %
      - ff_hot
      - model, from block runs on the extracted core
@@ -450,14 +542,14 @@ The figures below come from ``signoff run signoff/channel.toml`` in the CI run o
      - met
    * - worst setup slack, slow and fast corners, 5% derate
      - at least 0
-     - 0.7064
+     - 0.7193
      - ns
      - tt
      - routed logic
      - met
    * - worst hold slack, slow and fast corners, 5% derate
      - at least 0
-     - 0.1978
+     - 0.2164
      - ns
      - tt
      - routed logic
@@ -490,9 +582,30 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - Corner
      - Source
      - Status
+   * - worst setup slack at an 8 ns clock, slow and fast corners, 5% derate
+     - at least 0
+     - 0.7193
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - worst hold slack at an 8 ns clock, slow and fast corners, 5% derate
+     - at least 0
+     - 0.2164
+     - ns
+     - tt
+     - routed logic
+     - met
+   * - self-checking logic bench around the model at the corner's block figures and trim codes
+     - at most 0
+     - 0
+     - failures
+     - tt
+     - model, from block runs on the extracted core
+     - met
    * - committed logic power record against the routed run
      - at least -2, at most 2
-     - -0.00822
+     - -0.00881
      - %
      - tt
      - routed logic
@@ -504,6 +617,34 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - tt temp=27 vdd=1.8
      - channel, extracted core
      - met
+   * - charge per count against 200 fC with a 1 and a 50 pF detector, codes trimmed with 10 pF, worse polarity
+     - at least -0.5, at most 0.5
+     - 0.3127
+     - %
+     - ff_hot detectors=1p 50p temp=27 vdd=1.8
+     - channel, extracted core
+     - met
+   * - counts over 0.6 us plus residual against input charge, +-4.8 uA, 1 and 50 pF detector
+     - at least -2, at most 2
+     - -0.6047
+     - %
+     - ff_hot detectors=1p 50p
+     - channel, extracted core
+     - met
+   * - OVR in the full-scale windows, +-96% of the maximum rate
+     - at most 0
+     - 0
+     - flag
+     - tt
+     - channel, extracted core
+     - met
+   * - OVR in a window of 1.05 us starting 50 ns after a step to +6 uA
+     - at least 1
+     - 1
+     - flag
+     - tt over_range=6u
+     - channel, extracted core
+     - met
    * - amplifier short-circuit transconductance
      - at least 3
      - 3.728
@@ -513,7 +654,7 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - met
    * - amplifier supply current, offset trim included
      - at most 0.6
-     - 0.54174
+     - 0.54145
      - mA
      - ff_hot
      - extracted core
@@ -569,7 +710,7 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - missed, pending
    * - steering switch resistance times the injection capacitor, worse side
      - at most 1
-     - 0.71125
+     - 0.7112
      - ns
      - ss_cold
      - extracted core
@@ -590,14 +731,14 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - met
    * - net steering-switch charge into the summing node a count
      - at least -0.2, at most 0.2
-     - -0.039035
+     - -0.041588
      - fC
      - ff_hot
      - extracted core
      - met
    * - net steering-switch charge a count, mismatch samples
      - at least -0.2, at most 0.2
-     - -0.65613
+     - -0.65677
      - fC
      - tt sample 7
      - extracted core
@@ -611,21 +752,56 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - met
    * - comparator input offset, standard deviation over mismatch samples
      - at most 5
-     - 6.6291
+     - 3.9875
      - mV
      - tt, sigma of 10 samples
      - schematic block
-     - missed, pending
+     - met
    * - comparator decision time at 5 mV overdrive, clock to output
      - at most 2
-     - 1.1033
+     - 1.0998
      - ns
      - ss_cold
      - schematic block
      - met
    * - comparator kickback charge into VA over one evaluation
      - no limit
-     - 3.77
+     - 7.8716
+     - fC
+     - tt
+     - schematic block
+     - measured, stretch
+   * - comparator decision time at 1 mV overdrive, clock to output
+     - no limit
+     - 0.8465
+     - ns
+     - tt
+     - schematic block
+     - measured, stretch
+   * - low comparator input offset, standard deviation over mismatch samples
+     - at most 5
+     - 2.1865
+     - mV
+     - tt, sigma of 10 samples
+     - schematic block
+     - met
+   * - low comparator decision time at 5 mV overdrive, clock to output
+     - at most 2
+     - 1.3455
+     - ns
+     - ss_cold
+     - schematic block
+     - met
+   * - low comparator decision time at 1 mV overdrive, clock to output
+     - no limit
+     - 1.0401
+     - ns
+     - tt
+     - schematic block
+     - measured, stretch
+   * - low comparator kickback charge into VA over one evaluation
+     - no limit
+     - 4.6425
      - fC
      - tt
      - schematic block
@@ -667,9 +843,16 @@ The block budgets of the design plan, rows of the project's own, follow from the
      - missed, pending
    * - integrator loop phase margin at offset codes 0 and 31, detector 1 to 50 pF
      - at least 55
-     - 59.008
+     - 59.449
      - deg
      - ss_cold cdet=1p offset=31
+     - extracted core
+     - met
+   * - integrator loop phase margin at VA = 0.70, 0.90 and 1.09 V, detector 1 to 50 pF
+     - at least 55
+     - 59.536
+     - deg
+     - ss_cold cdet=1p va=0.9
      - extracted core
      - met
 
@@ -753,7 +936,7 @@ one more step from that run (``benches/trim.py``).
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 1162e16. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 3859826. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -770,9 +953,9 @@ The table below gives the procedure run on the model at each corner, from the mo
    * - tt
      - 30
      - 17
-     - -0.142
+     - -0.117
      - 0
-     - 0.115
+     - 0.113
      - -0.250
      - 0
    * - ss_cold
@@ -780,16 +963,16 @@ The table below gives the procedure run on the model at each corner, from the mo
      - 13
      - -0.117
      - 0
-     - 0.092
-     - +0.283
+     - 0.091
+     - -0.283
      - 1
    * - ff_hot
      - 59
      - 17
      - -0.076
      - 0
-     - 0.094
-     - +0.216
+     - 0.091
+     - +0.224
      - 0
 
 .. generated trim end
@@ -805,7 +988,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 1162e16.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 3859826.
 
 .. list-table::
    :header-rows: 1
@@ -815,13 +998,13 @@ The table below splits the power at full scale and the typical corner, from the 
      - Power (mW)
      - Source
    * - Analog blocks, interface cells and bench sources
-     - 1.110
+     - 1.132
      - channel transient at full scale, extracted core
    * - Logic, routed, full-scale activity
-     - 0.487
+     - 0.568
      - flow bench record, typical library
    * - Total
-     - 1.597
+     - 1.700
      - limit 2.2 mW
 
 .. generated power end
@@ -1019,8 +1202,6 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
      - amplifier gain at VA = 1.20 V is 55.1 dB at ss_cold against 60 dB (61.2 dB at 1.10 V), and 46.5 dB at the crossing of ff, 85 C and 1.62 V (ota bench, make crossings): the folding source and its cascode leave saturation at the top of the output range at 1.62 V; full scale at that crossing still gave -0.33% and -0.24% (full_scale bench at ff_hot with vdd 1.62, one CI run of commit a176101, not a standing row because of CI time)
    * - ``channel:spec:ota_offset``
      - amplifier input offset sigma 0.704 mV over ten tt samples against 0.7 mV (ota_offset bench, extracted core); the run of commit a176101, whose netlist drew other samples, gave 0.548 mV; the offset trim nulls the quantum asymmetry that it causes
-   * - ``channel:spec:comparator_offset``
-     - comparator offset sigma 6.63 mV over ten tt samples against 5 mV (comparator_offset bench): samples 10 and 8 read +12.0 and -14.4 mV, which have not been examined; the run of commit a176101, whose netlist drew other samples, gave 3.35 mV; conversion_zero and the full-scale rows are met
    * - ``channel:spec:offset_dac_span_below``
      - the 16 codes below the centre move the summing node 3.46 mV at tt and 3.00 mV at ss_cold against 16 x 0.24 mV (offset_dac bench): the step follows the amplifier's gm, 0.18 mV at ss_cold, and a unit large enough for ss_cold would pass the 20 uA budget at ff_hot; the ten mismatch samples of the quantum bench trim to offset codes well inside the range
    * - ``channel:spec:offset_dac_span_above``
@@ -1040,6 +1221,6 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only; the wiring in series with the steering and reset switches, estimated from the drawn wires of layout/core.tcl at the kit's typical sheet and via resistances (doc/datasheet.rst 10), is 18 to 58 ohm a path, above 1% of the steering switch at every corner and of the reset T-switch at ff_hot, and is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - the same benches took 110.3 CPU-minutes on 8 cores for commit 44fc74d, 133.9 for 2ac7697, 156.7 for d9c0e34 and 117.2 for 1162e16, against 120 CPU-minutes, in 1026, 1258, 1436 and 1093 s of wall time (fresh clones, README section 3); one trim deck alone took 25.6 to 38.3 s of CPU at four times between these runs, so the speed of the machine moved by a third; on two cores 44fc74d took 3228 s and 104.7 CPU-minutes; the wall-time aims are met in every run; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them
+     - the aim of 120 CPU-minutes on 8 cores for the benches before the operating-range rows: the same benches took 110.3 CPU-minutes for commit 44fc74d, 133.9 for 2ac7697, 156.7 for d9c0e34 and 117.2 for 1162e16, in 1026 to 1436 s of wall time (fresh clones, README section 3); one trim deck alone took 25.6 to 38.3 s of CPU at four times between these runs, so the speed of the machine moved by a third; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them; with the operating-range rows, commit 3859826 took 1244 s and 127.2 CPU-minutes on 8 cores, inside the 30-minute and 150 CPU-minute budget of that work
 
 .. generated pending end

@@ -307,7 +307,8 @@ cut of CI time, the others with the operating range of the channel.
        with 10 pF: the charge per count within 0.5% and counts plus
        residual at +-4.8 uA within 2%, at every corner. Both are met
        without a change of circuit or sequence: at 50 pF the charge per
-       count falls by about 0.3% at tt. The first run read -1.02% from
+       count is about 0.1% below its 10 pF figure at every corner (worst
+       -0.27% against 200 fC, tt). The first run read -1.02% from
        readings at different states of the node, a fault of the bench
        (``doc/failures.rst`` 5.13). The datasheet gives the charge per
        count and the load-edge miss at 1, 10 and 50 pF (section 3.1).

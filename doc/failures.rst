@@ -560,6 +560,9 @@ from schematic runs in plain ngspice unless a note says otherwise.
    2ac7697   documents only                                             1258  133.9
    d9c0e34   the trim record refused to a mismatch sample               1436  156.7
    1162e16   studies and documents only                                 1093  117.2
+   9ca7452   operating-range rows, low comparator, agreement at full    1222  124.5
+             scale, windows of 1 us at 125 MHz
+   3859826   logic bench cases at the corners' figures (8.2)            1244  127.2
    ========  =========================================================  ====  =====
 
    Wall time is in seconds and CPU time in CPU-minutes. In the first run the
@@ -627,7 +630,15 @@ from schematic runs in plain ngspice unless a note says otherwise.
    took 25.6 s of CPU before these runs, 32.3 s right after the second,
    33.3 s right after the third and 38.3 s right after the fourth: the
    speed of the machine itself moves by a third from hour to hour, and the
-   deck alone does not follow the CI runs closely. Cause of the open miss: the CPU time of the same benches
+   deck alone does not follow the CI runs closely. The operating-range
+   rows of commit 9ca7452 added about 31 CPU-minutes of runs, and the
+   125 MHz full-scale runs, stretch rows with no window in their limits,
+   read windows of 1 us in place of 2 us, which gave back 9.3 CPU-minutes
+   (1227 s of CPU in the run of 1162e16, 672 s in that of 3859826); at tt
+   both window lengths gave errors within 0.004% of each other
+   (``signoff sim`` of the full-scale bench at 125 MHz on the working tree
+   before and after the change, commit 363e512). Both runs met the
+   30-minute and 150 CPU-minute budget of that work. Cause of the open miss: the CPU time of the same benches
    follows the speed of the machine, and 110 CPU-minutes leaves too little
    room for it. Every run met the 25-minute and 80-minute aims. The aim
    stays open after the attempts recorded here.
@@ -790,7 +801,11 @@ signoff/core.toml --only drc,lvs``.
    internal power of the 24-bit counter, its latch and the synchronizers
    (0.277 mW in the sequential group), which the plan underrated. The logic
    still misses its budget, and the channel meets the 2.2 mW row with
-   1.597 mW (CI run of commit 1bc2b30).
+   1.597 mW (CI run of commit 1bc2b30). The over-range flag and the counter
+   step written for 8 ns took the logic to 0.568 mW: six more flip-flops
+   (0.028 mW more in the sequential group) and 0.056 mW more in the clock
+   group with the same nine buffers, whose cause was not found. The channel
+   then draws 1.700 mW (CI run of commit 3859826).
 
 8.2 Logic bench short of its own cases at two corners' figures
    The first CI run with the logic bench at each corner's model figures
