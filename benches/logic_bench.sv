@@ -91,7 +91,6 @@ module logic_bench;
     //--------------------------------------------------------------------------
     // Block figures of a corner
     //--------------------------------------------------------------------------
-    localparam int FIGURE_NAMES = 22;
     localparam int TAP_CODES    = 64;
 
     // A number as Python writes it: sign, digits, point, exponent
@@ -184,34 +183,10 @@ module logic_bench;
                 return $sformatf("line %0d of %s is not 'name value'", line_number, path);
             end
             value = first.atoreal();
-            case (name)
-                "cint":         figures.cint = value;
-                "csum":         figures.csum = value;
-                "gain":         figures.gain = value;
-                "va_low":       figures.va_low = value;
-                "va_high":      figures.va_high = value;
-                "r_reset":      figures.r_reset = value;
-                "i_leak":       figures.i_leak = value;
-                "vsum_centre":  figures.vsum_centre = value;
-                "vsum_step":    figures.vsum_step = value;
-                "r_sum":        figures.r_sum = value;
-                "cinj":         figures.cinj = value;
-                "vql":          figures.vql = value;
-                "c_bottom":     figures.c_bottom = value;
-                "q_steer":      figures.q_steer = value;
-                "fall_deficit": figures.fall_deficit = value;
-                "vref":         figures.vref = value;
-                "vthp":         figures.vthp = value;
-                "vthn":         figures.vthn = value;
-                "offset_high":  figures.offset_high = value;
-                "offset_low":   figures.offset_low = value;
-                "decision_high_ns": figures.decision_high_ns = value;
-                "decision_low_ns":  figures.decision_low_ns = value;
-                default: begin
-                    $fclose(file);
-                    return $sformatf("unknown figure %s on line %0d of %s", name, line_number, path);
-                end
-            endcase
+            if (!set_figure(figures, name, value)) begin
+                $fclose(file);
+                return $sformatf("unknown figure %s on line %0d of %s", name, line_number, path);
+            end
             if (named.exists(name)) begin
                 $fclose(file);
                 return $sformatf("figure %s given twice in %s", name, path);

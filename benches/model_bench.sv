@@ -51,31 +51,7 @@ module model_bench;
             end
             found = $fscanf(file, "%f", value);
             if (found != 1) $fatal(1, "no value for %s in %s", name, path);
-            case (name)
-                "cint":         figures.cint = value;
-                "csum":         figures.csum = value;
-                "gain":         figures.gain = value;
-                "va_low":       figures.va_low = value;
-                "va_high":      figures.va_high = value;
-                "r_reset":      figures.r_reset = value;
-                "i_leak":       figures.i_leak = value;
-                "vsum_centre":  figures.vsum_centre = value;
-                "vsum_step":    figures.vsum_step = value;
-                "r_sum":        figures.r_sum = value;
-                "cinj":         figures.cinj = value;
-                "vql":          figures.vql = value;
-                "c_bottom":     figures.c_bottom = value;
-                "q_steer":      figures.q_steer = value;
-                "fall_deficit": figures.fall_deficit = value;
-                "vref":         figures.vref = value;
-                "vthp":         figures.vthp = value;
-                "vthn":         figures.vthn = value;
-                "offset_high":  figures.offset_high = value;
-                "offset_low":   figures.offset_low = value;
-                "decision_high_ns": figures.decision_high_ns = value;
-                "decision_low_ns":  figures.decision_low_ns = value;
-                default: $fatal(1, "unknown figure %s in %s", name, path);
-            endcase
+            if (!set_figure(figures, name, value)) $fatal(1, "unknown figure %s in %s", name, path);
             seen += 1;
         end
         $fclose(file);

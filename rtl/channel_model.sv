@@ -40,6 +40,38 @@ package channel_model_figures;
         real decision_low_ns;    // ns, strobe to lo
     } figures_t;
 
+    // One figure by its name in the figures file; 0 for an unknown name
+    function automatic bit set_figure(inout figures_t figures, input string name, input real value);
+        case (name)
+            "cint":             figures.cint = value;
+            "csum":             figures.csum = value;
+            "gain":             figures.gain = value;
+            "va_low":           figures.va_low = value;
+            "va_high":          figures.va_high = value;
+            "r_reset":          figures.r_reset = value;
+            "i_leak":           figures.i_leak = value;
+            "vsum_centre":      figures.vsum_centre = value;
+            "vsum_step":        figures.vsum_step = value;
+            "r_sum":            figures.r_sum = value;
+            "cinj":             figures.cinj = value;
+            "vql":              figures.vql = value;
+            "c_bottom":         figures.c_bottom = value;
+            "q_steer":          figures.q_steer = value;
+            "fall_deficit":     figures.fall_deficit = value;
+            "vref":             figures.vref = value;
+            "vthp":             figures.vthp = value;
+            "vthn":             figures.vthn = value;
+            "offset_high":      figures.offset_high = value;
+            "offset_low":       figures.offset_low = value;
+            "decision_high_ns": figures.decision_high_ns = value;
+            "decision_low_ns":  figures.decision_low_ns = value;
+            default: return 1'b0;
+        endcase
+        return 1'b1;
+    endfunction
+
+    localparam int FIGURE_NAMES = 22;
+
 endpackage
 
 module channel_model
