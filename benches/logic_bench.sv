@@ -850,6 +850,16 @@ module logic_bench;
         return first;
     endfunction
 
+    // VA back inside the window after an input of the given sign ends
+    task automatic wait_recovery(input real sign, output bit recovered);
+        recovered = 1'b0;
+        for (int waited = 0; waited < RECOVERY_WAIT_CLOCKS && !recovered; waited++) begin
+            @(posedge clk);
+            #(SAMPLE_NS);
+            recovered = sign > 0 ? va > figures.vthn : va < figures.vthp;
+        end
+    endtask
+
     task automatic over_range(input real sign);
         reading_t onset, flagged, during, first, second;
         real step_time, step_rise;
@@ -901,12 +911,7 @@ module logic_bench;
 
         // Back inside full scale
         set_current(sign * 2.4e-6);
-        recovery_seen = 1'b0;
-        for (int waited = 0; waited < RECOVERY_WAIT_CLOCKS && !recovery_seen; waited++) begin
-            @(posedge clk);
-            #(SAMPLE_NS);
-            recovery_seen = sign > 0 ? va > figures.vthn : va < figures.vthp;
-        end
+        wait_recovery(sign, recovery_seen);
         check({"recovery from ", name}, recovery_seen,
               $sformatf("VA %.3f V after %0d clocks", va, RECOVERY_WAIT_CLOCKS));
         repeat (20) @(posedge clk);
@@ -966,12 +971,7 @@ module logic_bench;
             check({"OVR in the window after ", name}, next.valid && next.ovr, "OVR clear");
 
             set_current(sign * 2.4e-6);
-            recovery_seen = 1'b0;
-            for (int waited = 0; waited < RECOVERY_WAIT_CLOCKS && !recovery_seen; waited++) begin
-                @(posedge clk);
-                #(SAMPLE_NS);
-                recovery_seen = sign > 0 ? va > figures.vthn : va < figures.vthp;
-            end
+            wait_recovery(sign, recovery_seen);
             check({"recovery after ", name}, recovery_seen, $sformatf("VA %.3f V", va));
             repeat (20) @(posedge clk);
             va_check_on = 1'b1;
