@@ -332,7 +332,10 @@ charge of every window is either counted or flagged, on the model at the
 nominal figures and at each corner's figures (rows ``logic_bench`` and
 ``logic_bench_corners``). A transistor run at +6 uA shows OVR set and the
 full-scale runs show it clear (rows ``over_range_flag`` and
-``over_range_clear``, section 4).
+``over_range_clear``, section 4). In that transistor run the flag comes
+before any charge is lost: counts plus residual read +0.12% of the input
+charge over the flagged window (full_scale bench at tt with
+``over_range = "6u"``, CI run of commit 3859826).
 
 3.3 LATCH timing
 ----------------
@@ -351,10 +354,11 @@ The table below gives the least times for which no request is lost.
      - Note
    * - LATCH high
      - 2 clocks
-     - one rising edge must see it
+     - one rising edge must see it; the second leaves room for the
+       flip-flop's setup and hold
    * - LATCH low
      - 2 clocks
-     - one rising edge must see it low
+     - as for the high time
    * - Rising edge to rising edge
      - more than 4 clocks
      - a second request waits for the first load
@@ -362,7 +366,9 @@ The table below gives the least times for which no request is lost.
 The logic bench starts trains of LATCH pulses of these least times at every
 phase of the count sequence and while idle, and checks that each gives one
 LATCHED flag and a COUNT that pairs with the charge (row ``logic_bench``).
-It also prints, without judging them, shorter pulses and closer spacings:
+Trains one clock high and three low, and three high and one low, keep
+every request in the same bench. It also prints, without judging them,
+shorter pulses and closer spacings:
 a pulse of half a clock is lost about 4 times in 10, and rising edges two
 or three clocks apart can merge into one LATCHED flag of two clocks that
 loads the same COUNT twice, or lose a request.
