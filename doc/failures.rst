@@ -637,7 +637,9 @@ from schematic runs in plain ngspice unless a note says otherwise.
    (1227 s of CPU in the run of 1162e16, 672 s in that of 3859826); at tt
    both window lengths gave errors within 0.004% of each other
    (``signoff sim`` of the full-scale bench at 125 MHz on the working tree
-   before and after the change, commit 363e512). Both runs met the
+   before and after the change, commit 363e512). Commit 3859826 took
+   3862 s and 124.2 CPU-minutes as ``taskset -c 0,1 .ci/run``, with the
+   same tables as on 8 cores. Both 8-core runs met the
    30-minute and 150 CPU-minute budget of that work. Cause of the open miss: the CPU time of the same benches
    follows the speed of the machine, and 110 CPU-minutes leaves too little
    room for it. Every run met the 25-minute and 80-minute aims. The aim

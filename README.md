@@ -224,7 +224,7 @@ at full scale); the runs below them carry the benches before those rows.
 | Run | Wall time | CPU time |
 |---|---|---|
 | 8 cores, commit 3859826 | 1244 s (20.7 minutes) | 127.2 CPU-minutes |
-| 2 cores, commit 3859826 | TWO_CORE_WALL | TWO_CORE_CPU |
+| 2 cores, commit 3859826 | 3862 s (64.4 minutes) | 124.2 CPU-minutes |
 | 8 cores, commit 9ca7452 (one logic bench case short at two corners, fixed in 3859826) | 1222 s (20.4 minutes) | 124.5 CPU-minutes |
 | 8 cores, commit 1162e16 | 1093 s (18.2 minutes) | 117.2 CPU-minutes |
 | 8 cores, commit d9c0e34 | 1436 s (23.9 minutes) | 156.7 CPU-minutes |
@@ -233,7 +233,7 @@ at full scale); the runs below them carry the benches before those rows.
 | 2 cores, commit 44fc74d | 3228 s (53.8 minutes) | 104.7 CPU-minutes |
 
 The runs of 3859826 meet the aims of 30 minutes and 150 CPU-minutes on 8
-cores and 100 minutes on two. The earlier aim of 120 CPU-minutes for the
+cores and 100 minutes on two, and gave the same specification tables. The earlier aim of 120 CPU-minutes for the
 benches before the operating-range rows was met by 44fc74d and 1162e16 and
 missed by the same benches at 2ac7697 and d9c0e34, so it stays open in
 `signoff/pending`. The CPU time of the same benches follows the speed of
