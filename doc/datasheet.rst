@@ -224,7 +224,7 @@ charge edge.
 .. generated detectors begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives, for each detector, the charge per count at 2.4 uA and 27 C, 1.8 V with the codes trimmed with 10 pF, the full-scale error at +-4.8 uA at the corner's own supply and temperature, and the charge that a reading at the load edge misses, from the quantum and full_scale benches of the CI run of commit 3859826 (whole channel, extracted core). The 10 pF rows come from the windows of 2 us, the others from windows of 0.6 us.
+The table below gives, for each detector, the charge per count at 2.4 uA and 27 C, 1.8 V with the codes trimmed with 10 pF, the full-scale error at +-4.8 uA at the corner's own supply and temperature, and the charge that a reading at the load edge misses, from the quantum and full_scale benches of the CI run of commit d737ce9 (whole channel, extracted core). The 10 pF rows come from the windows of 2 us, the others from windows of 0.6 us.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ full-scale runs show it clear (rows ``over_range_flag`` and
 ``over_range_clear``, section 4). In that transistor run the flag comes
 before any charge is lost: counts plus residual read +0.12% of the input
 charge over the flagged window (full_scale bench at tt with
-``over_range = "6u"``, CI run of commit 3859826).
+``over_range = "6u"``, CI runs of commits 3859826 and d737ce9).
 
 3.3 LATCH timing
 ----------------
@@ -400,7 +400,7 @@ about 3.6 pA of its own (``doc/failures.rst`` 5.9).
 .. generated characteristics begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit 3859826 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
+The figures below come from ``signoff run signoff/channel.toml`` in the CI run of commit d737ce9 on 2026-12-23, whose verdict was SIGNOFF OPEN. Each row gives its worst figure over the corners and samples, and the source of the figure. The rows of the specification come first.
 
 .. list-table::
    :header-rows: 1
@@ -942,7 +942,7 @@ one more step from that run (``benches/trim.py``).
 .. generated trim begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit 3859826. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
+The table below gives the procedure run on the model at each corner, from the model bench of the CI run of commit d737ce9. The population is 100 model dies with fixed-seed spreads, each trimmed by the same procedure.
 
 .. list-table::
    :header-rows: 1
@@ -994,7 +994,7 @@ bench checks against a fresh run in every CI run).
 .. generated power begin
 .. Written by scripts/results_tables.py from the run named below.
 
-The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit 3859826.
+The table below splits the power at full scale and the typical corner, from the full_scale bench of the CI run of commit d737ce9.
 
 .. list-table::
    :header-rows: 1
@@ -1227,6 +1227,6 @@ The table below is ``signoff/pending`` as committed with this datasheet. Keys wi
    * - ``core_wiring_resistance``
      - the core is extracted with capacitance only; the wiring in series with the steering and reset switches, estimated from the drawn wires of layout/core.tcl at the kit's typical sheet and via resistances (doc/datasheet.rst 10), is 18 to 58 ohm a path, above 1% of the steering switch at every corner and of the reset T-switch at ff_hot, and is not simulated; an RC extraction of the channel's transients was not run
    * - ``ci_time``
-     - the aim of 120 CPU-minutes on 8 cores for the benches before the operating-range rows: the same benches took 110.3 CPU-minutes for commit 44fc74d, 133.9 for 2ac7697, 156.7 for d9c0e34 and 117.2 for 1162e16, in 1026 to 1436 s of wall time (fresh clones, README section 3); one trim deck alone took 25.6 to 38.3 s of CPU at four times between these runs, so the speed of the machine moved by a third; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them; with the operating-range rows, commit 3859826 took 1244 s and 127.2 CPU-minutes on 8 cores, inside the 30-minute and 150 CPU-minute budget of that work
+     - the aim of 120 CPU-minutes on 8 cores for the benches before the operating-range rows: the same benches took 110.3 CPU-minutes for commit 44fc74d, 133.9 for 2ac7697, 156.7 for d9c0e34 and 117.2 for 1162e16, in 1026 to 1436 s of wall time (fresh clones, README section 3); one trim deck alone took 25.6 to 38.3 s of CPU at four times between these runs, so the speed of the machine moved by a third; five cuts are recorded in doc/failures.rst 5.12 and the aim stays open after them; with the operating-range rows, commit 3859826 took 1244 s and 127.2 CPU-minutes on 8 cores and 3862 s on two, inside the 30-minute, 150 CPU-minute and 100-minute budget of that work
 
 .. generated pending end
